@@ -2,8 +2,12 @@ ifndef PDK_ROOT
 $(error PDK_ROOT must name the folder that holds the sky130A kit)
 endif
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-PYTHON ?= python3
 CONFIG := signoff/murdel.toml
+
+# The benches run python3 from PATH, so the project's own environment goes first.
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+PYTHON := $(VENV)/bin/python3
 RANGE ?= hi
 
 SCHEMATICS := $(wildcard xschem/*.sch)
@@ -18,12 +22,18 @@ else
 $(error RANGE must be hi or lo, not '$(RANGE)')
 endif
 
-.PHONY: all netlist cosim typ corners mc test layout model datasheet clean
+.PHONY: all netlist cosim typ corners sine trim-map mc test layout model datasheet clean
 
 all: netlist cosim
 
+# PYTHON ENVIRONMENT
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
 # NETLISTS
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/integ1.spice
 
 # xschem wants a writable ~/.xschem, and parallel runs keep their undo buffer in memory
 build/xschem/%.spice: xschem/%.sch
@@ -31,6 +41,12 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 		-o $(CURDIR)/build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ has no .subckt $*" >&2; rm -f $@; exit 1; }
+
+# The drawn core is signed off as one cell, so its schematic carries its leaves with it.
+CORE_LEAVES := build/xschem/ota1.spice build/xschem/rin.spice build/xschem/dac1_unit.spice
+
+build/integ1.spice: $(CORE_LEAVES) spice/integ1.spice
+	cat $(CORE_LEAVES) spice/integ1.spice > $@
 
 # DWA CO-SIMULATION LIBRARY
 # vlnggen names its library after the first argument ending in .v, and Verilator reads
@@ -47,16 +63,30 @@ $(COSIM): rtl/dwa.sv rtl/dwa_cosim.sv
 	cp build/cosim/work/dwa_cosim.so $@
 
 # BENCHES
-typ: netlist cosim
+typ: netlist cosim $(VENV)/installed
 	signoff sim $(CONFIG) dc --corner tt
 
-corners: netlist cosim
+corners: netlist cosim $(VENV)/installed
 	signoff sim $(CONFIG) dc --at range_lo=$(RANGE_LO)
 
-mc: netlist
-	signoff sim $(CONFIG) offset
+# TONE ON TRANSISTORS
+# N=2048 is a quick look; the record is N=8192, about two hours a corner.
+N ?= 2048
+AMP ?= -3
+CORNER ?= tt
+sine: netlist cosim $(VENV)/installed
+	signoff sim $(CONFIG) sine --corner $(CORNER) --at range_lo=$(RANGE_LO) --at clocks=$(N) --at amp=$(AMP) \
+		-j 1 --out build/sine/$(CORNER)_$(RANGE)_$(N)
 
-test: netlist cosim
+# TRIM MAP
+# The map comes from transistor runs, so it is rerun after any change to the loop.
+trim-map: netlist cosim $(VENV)/installed
+	$(PYTHON) -m model.trim_map
+
+mc: netlist $(VENV)/installed
+	signoff sim $(CONFIG) offset match --samples 30
+
+test: netlist cosim $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
 # NOT BUILT YET

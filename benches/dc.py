@@ -1,8 +1,6 @@
 import os
 import pathlib
 import re
-import resource
-import subprocess
 import sys
 
 import numpy as np
@@ -10,7 +8,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import cosim, measure, sources  # noqa: E402
+from benches import cosim, measure, ngspice, sources  # noqa: E402
 from model import loop, trim  # noqa: E402
 
 PERIOD = loop.PERIOD
@@ -31,19 +29,22 @@ R_STATIC = 1e3
 
 TRIM_TEMP = 27
 TRIM_VDD = 1.8
+UNIT_SEGMENT = "w=0.69 l=83.7"    # res_high_po segment that every Rin and Ru1 is made of
+UNIT_TEST_V = 1e-3
+CAP_TEST_HZ = 100e3
 
 
 class BenchError(RuntimeError):
     pass
 
 
-def environment():
-    names = ["DIR", "HEADER", "NETLIST", "VDD", "TEMP", "VREFP", "VREFN", "VCM", "DC_IN", "RANGE_LO", "CORNER"]
+def environment(extra=("DC_IN",)):
+    names = ["DIR", "HEADER", "NETLIST", "VDD", "TEMP", "VREFP", "VREFN", "VCM", "RANGE_LO", "CORNER", *extra]
     missing = [name for name in names if not os.environ.get(f"SIGNOFF_{name}")]
     if missing:
         raise BenchError("missing " + ", ".join(f"SIGNOFF_{name}" for name in missing))
     env = {name.lower(): os.environ[f"SIGNOFF_{name}"] for name in names}
-    for name in ("vdd", "temp", "vrefp", "vrefn", "vcm", "dc_in"):
+    for name in ("vdd", "temp", "vrefp", "vrefn", "vcm", *(name.lower() for name in extra)):
         env[name] = float(env[name])
     try:
         range_lo = float(env["range_lo"])
@@ -82,18 +83,24 @@ def rising_edge(clock):
     return (clock + 0.5) * PERIOD
 
 
-def deck(header, netlist, vdd, vrefp, vrefn, vcm, levels, range_lo, code, output):
+def deck(header, netlist, vdd, vrefp, vrefn, vcm, levels, range_lo, code, output, inputs=None):
+    """Whole-modulator deck over len(levels) clocks.
+
+    The inputs follow levels (share of full scale, one value a clock) unless inputs gives the
+    two pin sources' own SPICE values.
+    """
     clocks = len(levels)
     stop = rising_edge(clocks) + 0.1 * PERIOD
     full_scale = FULL_SCALE[range_lo]
     sel = " ".join(f"sel{i}" for i in range(14, -1, -1))
     therm = " ".join(f"therm{i}" for i in range(14, -1, -1))
-    trims = [(code >> bit) & 1 for bit in (2, 1, 0)]
+    trims = [(code >> bit) & 1 for bit in (3, 2, 1, 0)]
+    if inputs is None:
+        inputs = tuple(pwl(input_points(levels, vcm, full_scale, sign)) for sign in (+1, -1))
     lines = [
         "murdel whole-modulator bench",
         f".include {header}",
         f".include {netlist}",
-        f".include {ROOT / 'spice' / 'integ1.spice'}",
         f".include {ROOT / 'spice' / 'integ2.spice'}",
         f".include {ROOT / 'spice' / 'quantizer.spice'}",
         f".include {ROOT / 'spice' / 'murdel.spice'}",
@@ -103,21 +110,21 @@ def deck(header, netlist, vdd, vrefp, vrefn, vcm, levels, range_lo, code, output
         "* CLOCK, INPUT AND STATIC PINS",
         f"vclk clk_source 0 pulse(0 {vdd} {PERIOD / 2} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})",
         f"rclk clk_source clk {R_CLOCK}",
-        f"vinp vinp_source 0 {pwl(input_points(levels, vcm, full_scale, +1))}",
+        f"vinp vinp_source 0 {inputs[0]}",
         f"rinp vinp_source vinp {R_INPUT}",
-        f"vinn vinn_source 0 {pwl(input_points(levels, vcm, full_scale, -1))}",
+        f"vinn vinn_source 0 {inputs[1]}",
         f"rinn vinn_source vinn {R_INPUT}",
         f"vrange range_source 0 {vdd * range_lo}",
         f"rrange range_source range_lo {R_STATIC}",
     ]
-    for bit, value in zip((2, 1, 0), trims):
+    for bit, value in zip((3, 2, 1, 0), trims):
         lines += [f"vtrim{bit} trim{bit}_source 0 {vdd * value}", f"rtrim{bit} trim{bit}_source rc_trim{bit} {R_STATIC}"]
     lines += [
         f"vrst rst_n 0 pwl(0 0 {PERIOD / 4} 0 {PERIOD / 4 + EDGE} {vdd})",
         f"ven dwa_en 0 {vdd}",
         "",
         "* MODULATOR",
-        f"xdut vinp vinn clk range_lo rc_trim2 rc_trim1 rc_trim0 vrefp vrefn vcm {therm} {sel} vdd 0 murdel",
+        f"xdut vinp vinn clk range_lo rc_trim3 rc_trim2 rc_trim1 rc_trim0 vrefp vrefn vcm {therm} {sel} vdd 0 murdel",
         "",
         "* DWA LOGIC",
         cosim.dwa_lines(vdd),
@@ -143,16 +150,8 @@ def deck(header, netlist, vdd, vrefp, vrefn, vcm, levels, range_lo, code, output
 def simulate(name, text, vdd, clocks):
     """Run one deck and return its waveforms and the count after each of its clocks."""
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    # one thread a run: ngspice reads this before it loads the deck
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    if result.returncode != 0 or re.search(r"(?mi)^\s*error|simulation interrupted|timestep too small",
-                                           result.stdout + result.stderr):
+    status, log, seconds = ngspice.run(folder, name, text)
+    if status != 0 or re.search(r"(?mi)^\s*error|simulation interrupted|timestep too small", log):
         raise BenchError(f"ngspice failed on {name}.sp, see {name}.log")
     data = measure.read_wrdata(folder / f"{name}.txt", ["v(code0)", "i(vvdd)"])
     # the decision of rising edge k is registered at the next falling edge
@@ -162,26 +161,81 @@ def simulate(name, text, vdd, clocks):
     return data, counts, seconds
 
 
+def trim_deck(header, netlist, vrefp, vrefn, vcm, code, output):
+    """Deck of the trim procedure at rc_trim = code, and its number of clocks."""
+    levels = [trim.input_level(clock) for clock in range(trim.counted() + 1)]
+    text = deck(header, netlist, TRIM_VDD, vrefp, vrefn, vcm, levels, 0, code, output)
+    # Start both integrators at vcm. The operating point has no DC feedback around them and
+    # would put them at a rail, which costs about ten clocks of recovery.
+    start = ".ic " + " ".join(f"v(xdut.{node})={vcm}" for node in ("x1p", "x1n", "x2p", "x2n"))
+    return text.replace("\n.control\n", f"\n{start}\n\n.control\n", 1), len(levels)
+
+
+def trim_run(header, netlist, vrefp, vrefn, vcm, code, name="trim"):
+    """Phases that the procedure reads at rc_trim = code, and the CPU time it took."""
+    text, clocks = trim_deck(header, netlist, vrefp, vrefn, vcm, code, f"{name}.txt")
+    _, counts, seconds = simulate(name, text, TRIM_VDD, clocks)
+    return trim.response_phases(counts), seconds
+
+
+def passives(header, netlist, vdd, vcm, name):
+    """Resistance of one unit segment and capacitance of one ctrim cell at each code."""
+    lines = [
+        "murdel trim passives",
+        f".include {header}",
+        f".include {netlist}",
+        f"vhigh high 0 {vdd}",
+        f"vbottom bottom 0 dc {vcm} ac 1",
+        f"vr r_plus 0 {vcm + UNIT_TEST_V / 2}",
+        f"vr_minus r_minus 0 {vcm - UNIT_TEST_V / 2}",
+        f"xr r_plus r_minus 0 sky130_fd_pr__res_high_po {UNIT_SEGMENT}",
+    ]
+    for code in range(loop.TRIM_CODES):
+        bits = " ".join("high" if (code >> bit) & 1 else "0" for bit in range(4))
+        lines += [f"vtop{code} top{code} 0 {vcm}", f"xc{code} top{code} bottom {bits} 0 ctrim"]
+    lines += [
+        ".control",
+        "op",
+        f"let r_ohm = {UNIT_TEST_V}/(-i(vr))",
+        "print r_ohm",
+        f"ac lin 1 {CAP_TEST_HZ} {CAP_TEST_HZ}",
+        *(f"let c{code} = imag(i(vtop{code}))/{2 * np.pi * CAP_TEST_HZ}" for code in range(loop.TRIM_CODES)),
+        "print " + " ".join(f"c{code}" for code in range(loop.TRIM_CODES)),
+        ".endc",
+        ".end",
+    ]
+    status, log, _ = ngspice.run(os.environ["SIGNOFF_DIR"], name, "\n".join(lines) + "\n")
+    values = dict(re.findall(r"(?m)^(r_ohm|c\d+)\s+=\s+(\S+)$", log))
+    names = ["r_ohm"] + [f"c{code}" for code in range(loop.TRIM_CODES)]
+    try:
+        numbers = [float(values[name]) for name in names]
+    except (KeyError, ValueError):
+        numbers = []
+    if status != 0 or not numbers or not all(number > 0 for number in numbers):
+        raise BenchError(f"ngspice failed on {name}.sp, see {name}.log")
+    return numbers[0], np.array(numbers[1:])
+
+
 def trim_search(env):
     header = pathlib.Path(env["dir"]) / "trim_header.spice"
     header.write_text(trim_header(pathlib.Path(env["header"]).read_text()))
-    levels = [trim.input_level(clock) for clock in range(trim.clocks() + 1)]
-    text = deck(header, env["netlist"], TRIM_VDD, env["vrefp"], env["vrefn"], env["vcm"], levels, 0,
-                trim.MEASURE_CODE, "trim.txt")
-    _, counts, seconds = simulate("trim", text, TRIM_VDD, len(levels))
-    jump = trim.edge_jump(counts)
-    scale = trim.estimate_scale(jump, trim.jump_curve())
-    code, in_range = trim.choose_code(scale)
-    return code, in_range, jump, scale, seconds
+    phases, seconds = trim_run(header, env["netlist"], env["vrefp"], env["vrefn"], env["vcm"], trim.MEASURE_CODE)
+    factor = trim.measured_factor(phases, trim.read_map())
+    return trim.choose_code(factor), phases, factor, seconds
 
 
 def main():
     env = environment()
-    code, in_range, jump, scale, trim_seconds = trim_search(env)
-    print(f"trim_jump = {jump:.3f}")
-    print(f"trim_rc_scale = {scale:.4f}")
+    code, phases, factor, trim_seconds = trim_search(env)
+    resistor, cells = passives(env["header"], env["netlist"], env["vdd"], env["vcm"], "passives")
+    resistor_27, cells_27 = passives(pathlib.Path(env["dir"]) / "trim_header.spice", env["netlist"], TRIM_VDD,
+                                     env["vcm"], "passives_27")
+    for name, phase in zip(trim.PHASES, phases):
+        print(f"trim_{name} = {phase:.2f}")
+    print(f"trim_measured_factor = {factor:.4f}")
     print(f"trim_code = {code}")
-    print(f"trim_in_range = {int(in_range)}")
+    print(f"trim_due_code = {trim.nearest_code([trim.loop_factor(resistor_27, c) for c in cells_27])}")
+    print(f"loop_factor = {trim.loop_factor(resistor, cells[code]):.4f}")
     print(f"trim_cpu_s = {trim_seconds:.1f}")
 
     clocks = SETTLE_CLOCKS + MEASURED_CLOCKS + 1
@@ -200,9 +254,12 @@ def main():
     print(f"code_error_pct = {measure.code_error_pct(measured, env['dc_in']):.4f}")
     print(f"power_uw = {power * 1e6:.2f}")
     window = (data["time"] >= start) & (data["time"] <= stop)
+    time = data["time"][window]
     for stage in ("x1", "x2"):
         plus, minus = data[f"v(xdut.{stage}p)"][window], data[f"v(xdut.{stage}n)"][window]
-        print(f"{stage}_cm_mv = {1e3 * float(np.mean(plus + minus)) / 2:.1f}")
+        # time-weighted, because the simulator's points crowd around the clock edges
+        common = np.trapezoid(plus + minus, time) / (2 * (time[-1] - time[0]))
+        print(f"{stage}_cm_mv = {1e3 * float(common):.1f}")
         print(f"{stage}_peak_mv = {1e3 * float(np.max(np.abs(plus - minus))):.1f}")
     print(f"dc_cpu_s = {seconds:.1f}")
 

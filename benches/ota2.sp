@@ -46,9 +46,10 @@ rsel0 high sel0 100
 rtrim0 trim_src rc_trim0 100
 rtrim1 trim_src rc_trim1 100
 rtrim2 trim_src rc_trim2 100
+rtrim3 trim_src rc_trim3 100
 
 * SECOND INTEGRATOR
-xint x1p x1n x2p x2n sel14 sel13 sel12 sel11 sel10 sel9 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 rc_trim2 rc_trim1 rc_trim0 vrefp vrefn vcm ibias vdd 0 integ2
+xint x1p x1n x2p x2n sel14 sel13 sel12 sel11 sel10 sel9 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 rc_trim3 rc_trim2 rc_trim1 rc_trim0 vrefp vrefn vcm ibias vdd 0 integ2
 
 * QUANTIZER LOAD
 * The clock is held low, the reset phase in which x2 settles after the DAC edge.
@@ -70,15 +71,13 @@ xrzcp xint.zp rzn 0 sky130_fd_pr__res_high_po w=0.69 l=75.32
 xrzcn xint.zn rzp 0 sky130_fd_pr__res_high_po w=0.69 l=75.32
 
 * Differential loop: voltage and current injection at the op-amp outputs (Tian).
-* Common-mode loop: impedance at the outputs with the CMFB error amplifier outputs free and
-* then held by 1 F capacitors, T = Zopen/Zclosed - 1 (Blackman). Both pair drains are held
-* because the integrator path reads the two of them.
+* Common-mode loop: impedance at the outputs with the CMFB control node vc free and then
+* held by a 1 F capacitor, T = Zopen/Zclosed - 1 (Blackman).
 vip x2p rzp dc 0 ac 0
 vin x2n rzn dc 0 ac 0
 iip 0 x2p dc 0 ac 0
 iin 0 x2n dc 0 ac 0
 chold xint.xota.vc 0 1e-18
-cholddc xint.xota.dc 0 1e-18
 
 .control
 set num_threads=1
@@ -89,11 +88,16 @@ alter r.xint.xrzn.rbody resistance = 1e15
 op
 let power_uw = -1e6*i(vsup)*v(vdd)
 let vdsat1 = @m.xint.xota.xmb1.msky130_fd_pr__pfet_01v8[vdsat]
-let vdsatc = @m.xint.xota.xmb2.msky130_fd_pr__pfet_01v8[vdsat]
+let vdsatf = @m.xint.xota.xmb2.msky130_fd_pr__pfet_01v8[vdsat]
+let vdsatc = @m.xint.xota.xmb3.msky130_fd_pr__pfet_01v8[vdsat]
 let margin1 = 1e3*(v(vdd) - v(xint.xota.tail1) - vdsat1)
+let marginf = 1e3*(v(vdd) - v(xint.xota.tailf) - vdsatf)
 let marginc = 1e3*(v(vdd) - v(xint.xota.tailc) - vdsatc)
 let tail_vds_margin_mv = margin1
-if marginc < margin1
+if marginf < tail_vds_margin_mv
+  let tail_vds_margin_mv = marginf
+end
+if marginc < tail_vds_margin_mv
   let tail_vds_margin_mv = marginc
 end
 let out_cm_mv = 1e3*(v(x2p) + v(x2n))/2
@@ -104,8 +108,9 @@ set high = $&high
 set ugf_worst = 1e9
 set pm_worst = 1e9
 set cmfb_worst = 1e9
-foreach code 0 7
-  let trim_v = $high*$code/7
+set gain_worst = 1e9
+foreach code 0 15
+  let trim_v = $high*$code/15
   alter vtrim dc = $&trim_v
 
 * DIFFERENTIAL LOOP
@@ -115,6 +120,12 @@ foreach code 0 7
   alter vin acmag=-1
   ac dec 20 10k 1g
   set voltage_plot = $curplot
+* op-amp gain at the sweep's lower end, with its integrator load
+  let gain = abs((v(x2p) - v(x2n))/(v(xint.vg2p) - v(xint.vg2n)))
+  let gain_code_db = 20*log10(gain[0])
+  if gain_code_db < $gain_worst
+    set gain_worst = $&gain_code_db
+  end
   alter vip acmag=0
   alter vin acmag=0
   alter iip acmag=1
@@ -150,10 +161,8 @@ foreach code 0 7
   ac dec 20 10k 1g
   set closed_plot = $curplot
   alter chold 1
-  alter cholddc 1
   ac dec 20 10k 1g
   alter chold 1e-18
-  alter cholddc 1e-18
   let loop = (v(x2p) + v(x2n))/({$closed_plot}.v(x2p) + {$closed_plot}.v(x2n)) - 1
   let mag = abs(loop)
   let phase = 180*cph(loop)/pi
@@ -177,5 +186,6 @@ end
 echo ugf_mhz = $ugf_worst
 echo pm_deg = $pm_worst
 echo cmfb_pm_deg = $cmfb_worst
+echo dc_gain_db = $gain_worst
 .endc
 .end

@@ -11,9 +11,11 @@ from benches import measure  # noqa: E402
 
 # Bounds on the live current of each output. The reference sets 5.1 uA at tt, and
 # I = 2 (1 - 1/sqrt(K))^2 / (mu Cox W/L R^2) moves with the resistor's spread and with
-# mobility over temperature (3.4 uA at ss_cold, 5.2 uA at ff_cold).
+# mobility over temperature: 3.35 uA at ss_cold up to 7.76 uA at ff_hot (ff, 105 C, low
+# passives) over the seven corners. The bounds leave about 25 % beyond both ends, and a
+# reference that never starts sits at a few nA.
 I_LIVE_MIN = 2.5e-6
-I_LIVE_MAX = 7.5e-6
+I_LIVE_MAX = 10e-6
 
 BAND = 0.10                 # settled within 10 % of the live value
 WINDOW = 100e-6             # judged up to the ramp end plus this

@@ -7,13 +7,18 @@ vlive vddl_src 0 {vdd}
 rlive vddl_src vddl 1
 vcmr vcm_src 0 {vcm}
 rcm vcm_src vcm 100
+vrp vrefp_src 0 {vrefp}
+rrp vrefp_src vrefp 10
+vrn vrefn_src 0 {vrefn}
+rrn vrefn_src vrefn 10
 
 * RAMPED BIAS AND ITS LOADS
 * Each output reaches its op-amp through a 0 V source, so i(vm1) is the current that ib1 sinks.
+* ota1 is reached through the drawn core, with every DAC select low and the hi range chosen.
 xbias ib1s ib2s vdd 0 bias
 vm1 ib1 ib1s 0
 vm2 ib2 ib2s 0
-xota1 vcm vcm o1p o1n vcm ib1 vdd 0 ota1
+xint1 vcm vcm vg1p vg1n o1p o1n 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vrefp vrefn vcm ib1 vdd 0 integ1
 xota2 vcm vcm o2p o2n vcm ib2 vdd 0 ota2
 
 * LIVE COPY ON A DC SUPPLY
@@ -22,7 +27,7 @@ xota2 vcm vcm o2p o2n vcm ib2 vdd 0 ota2
 xbiasl ib1ls ib2ls vddl 0 bias
 vml1 ib1l ib1ls 0
 vml2 ib2l ib2ls 0
-xotal1 vcm vcm ol1p ol1n vcm ib1l vddl 0 ota1
+xintl1 vcm vcm vgl1p vgl1n ol1p ol1n 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vrefp vrefn vcm ib1l vddl 0 integ1
 xotal2 vcm vcm ol2p ol2n vcm ib2l vddl 0 ota2
 .nodeset v(xbiasl.vbn)=0.75 v(xbiasl.vbp)=0.6
 

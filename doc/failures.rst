@@ -144,3 +144,89 @@ made it worse at ss_cold (sigma 2.5 mV in ``signoff sim signoff/murdel.toml offs
 ss_cold``), and the same in the CMFB sinks M7 and M8 cut the first CMFB loop's margin to 40
 deg at ss_cold. Both were reverted. The row stands in ``signoff/pending`` until the
 contributions of each device are measured.
+
+In-band floor of the first circuit was ota1's output range
+-----------------------------------------------------------
+
+The first whole circuit reached only 53 to 55 dB of SNDR at -3 dBFS, where the ideal loop
+gives 88 dB. Its in-band spectrum looked like a flat floor in short runs. A 2048-clock run at
+tt (hi range, code 2, the dc bench's deck with a sine source) was taken apart clock by clock:
+the charge that C1 gained in each clock was fitted to the input and the two DAC codes of that
+clock, and the residue was referred to the input. Its spectrum matched the output's from 10 to
+48 kHz within 0.5 dB, so the error entered at the first integrator. It was a comb of odd
+harmonics of the tone (HD3 -57 dBc, then the 5th, 7th and 9th), and the residue followed a
+polynomial in x1 together with the virtual-ground voltage, which is what a gain of ota1 that
+falls at large outputs gives. x1 reached 1.04 V a side, past the range of ota1's feedforward
+pair.
+
+x1 was scaled down by 1.4 (C1 from five to seven 5 pF cells a side, R12 from 60 to
+42.86 kOhm), which keeps a1 c, a2 and rho. The same run with the old ota1 then gave 74.8 dB
+with HD3 at -78 dBc and x1 between 0.34 and 0.93 V a side, and the first integrator's residue
+still matched the output at HD3. The rest is ota1's gain over its swing, which is covered by
+the ota1 bench's DC gain figure.
+
+Slow CMFB path of ota2 wound up at the operating point
+------------------------------------------------------
+
+The feedforward redesign of ota2 first kept the second cut's slow integrating CMFB path beside
+a stronger fast path. The operating point left the integrating node at 0 V, and its charging
+current of tens of nA into 2 pF took about 50 clocks to bring x2's common mode from 450 to
+600 mV back to vcm. The slow path was removed. The fast path now takes half of each
+first-stage branch current, which holds the output common mode within 693 to 707 mV at all
+seven corners and settles in about 10 clocks.
+
+Mixed finger widths moved ota2's sink ratio
+-------------------------------------------
+
+A 1 um diode mirrored into 5 um sink fingers gave a ratio of 11.4 at tt and 9.6 at ff_hot, so
+the CMFB ran out of range and left the output common mode 69 mV high at ff_hot and 68 mV at
+ff_slow_rc. Every NMOS mirror of ota2 is now built from 1 um fingers.
+
+A load capacitor could not compensate ota2
+------------------------------------------
+
+Without Miller capacitors the new ota2 crossed at 38 MHz with negative phase margin. Rz's
+64 kOhm load and about 0.2 pF put the output pole near 16 MHz, and a crossover at 12 MHz set
+by a load capacitor would have needed several pF. Miller capacitors of about 0.1 pF with
+85 kOhm nulling resistors split the poles instead, and the outputs carry no load capacitor.
+
+Command benches ran ngspice in its plain mode
+---------------------------------------------
+
+The dc bench wrote a start-up file with only the thread count, so its runs left out the
+compatibility mode (``ngbehavior=hsa``) that signoff gives its decks. In that plain mode ota2's
+output common mode reads 19 mV low at ss_cold and its margin about 10 deg lower, so the block
+benches and the modulator disagreed. The command benches now write the same start-up lines
+as the decks.
+
+Trim phase of a 12-clock tone flattened for fast loops
+------------------------------------------------------
+
+The second trim procedure reads the phase of the output codes against a small stepped sine.
+On the first op-amps the phase of a 12-clock tone stayed between -20 and -23.5 deg for loop
+factors of 0.80 to 0.93, about 20 deg per unit of ln(loop factor) against 45 in the ideal
+model, and that is where fast parts sit. A jitter of 1 deg was worth 5 %. An 8-clock tone was
+added, whose phase moves by 70 to 90 deg per unit there.
+
+Trim phase of the 8-clock tone spread with process for slow loops
+-----------------------------------------------------------------
+
+Measured at code 15, slow parts sit at loop factors of 1.54 to 1.59, where ss and ff
+transistors gave phases up to 22 deg apart at the same RC. The procedure now measures at code
+12, which keeps the kit between 0.82 and 1.44, and the map is fitted on tt, ss and ff
+transistors together.
+
+Trim run started from railed integrators
+----------------------------------------
+
+The operating point has no DC feedback around either integrator, and the DWA holds every
+select low for the first clock, so the codes sat at 15 for four clocks and ota2's common mode
+took about 20 clocks to recover. The trim deck now starts x1 and x2 at vcm and drops the
+first 16 clocks.
+
+Single-tone trim phase locked to the quantizer's pattern
+--------------------------------------------------------
+
+With one periodic tone the codes lock into a pattern of 8 or 12 clocks, so the phase error
+does not average out over a longer window. The procedure averages the estimates of two tones,
+which cut the worst error in the loop model from 5 to 3 %.

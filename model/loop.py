@@ -5,13 +5,14 @@ import numpy as np
 CLOCK_HZ = 1.536e6
 PERIOD = 1 / CLOCK_HZ
 UNITS = 15
-TRIM_CODES = 8
+TRIM_CODES = 16
 
-# ctrim: 3.75 pF fixed and 0.4575, 0.915, 1.83 pF switched, per 5 pF cell
+# ctrim: 3.75 pF fixed and 0.22875, 0.4575, 0.915, 1.83 pF switched, per 5 pF cell
 TRIM_FIXED = 0.75
-TRIM_STEP = 0.0915
-# the plan's C1 of 25 pF puts the loop at 0.85 of the prototype
-C1_AT_085 = 25e-12
+TRIM_STEP = 0.04575
+# C1 of seven 5 pF cells puts the loop at 0.85 of the prototype
+C1_CELLS = 7
+C1_AT_085 = 35e-12
 
 
 def trim_ratio(code):
@@ -26,8 +27,8 @@ class Loop:
 
     rin: float = 40e3
     ru1: float = 600e3
-    c1_cell: float = 5e-12      # one ctrim cell; C1 is five cells per side
-    r12: float = 60e3
+    c1_cell: float = 5e-12      # one ctrim cell; C1 is seven cells per side
+    r12: float = 42.86e3
     c2_cell: float = 5e-12      # C2 is two cells per side
     rz: float = 36e3
     ru2: float = 1.2e6
@@ -36,11 +37,11 @@ class Loop:
     dac_delay: float = 0.5      # DAC update after the decision, in clock periods
     r_scale: float = 1.0        # resistor spread of the part
     c_scale: float = 1.0        # capacitor spread of the part
-    trim: int = 3
+    trim: int = 5
 
     @property
     def c1(self):
-        return 5 * self.c1_cell * trim_ratio(self.trim) * self.c_scale
+        return C1_CELLS * self.c1_cell * trim_ratio(self.trim) * self.c_scale
 
     @property
     def c2(self):

@@ -23,9 +23,4 @@ xdac11 sel11 vgp vgn vrefp vrefn vss dac1_unit
 xdac12 sel12 vgp vgn vrefp vrefn vss dac1_unit
 xdac13 sel13 vgp vgn vrefp vrefn vss dac1_unit
 xdac14 sel14 vgp vgn vrefp vrefn vss dac1_unit
-
-* WIRE-LOAD ESTIMATES
-* virtual-ground bus along the DAC array
-cwgp vgp vss 40f
-cwgn vgn vss 40f
 .ends integ1

@@ -1,20 +1,20 @@
-.subckt integ2 inp inn outp outn sel14 sel13 sel12 sel11 sel10 sel9 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 rc_trim2 rc_trim1 rc_trim0 vrefp vrefn vcm ibias vdd vss
+.subckt integ2 inp inn outp outn sel14 sel13 sel12 sel11 sel10 sel9 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 rc_trim3 rc_trim2 rc_trim1 rc_trim0 vrefp vrefn vcm ibias vdd vss
 
 * OP-AMP
 xota vg2p vg2n outp outn vcm ibias vdd vss ota2
 
 * INPUT RESISTORS
-* 60 kOhm at the same 0.69 um width as the input bank
-xr12p inp vg2p vss sky130_fd_pr__res_high_po w=0.69 l=126.28
-xr12n inn vg2n vss sky130_fd_pr__res_high_po w=0.69 l=126.28
+* 42.9 kOhm, 0.7 of the first cut with C1 1.4 times larger, so x1 swings less and c is kept
+xr12p inp vg2p vss sky130_fd_pr__res_high_po w=0.69 l=89.87
+xr12n inn vg2n vss sky130_fd_pr__res_high_po w=0.69 l=89.87
 
 * TRIMMED C2 AND RZ
 * C2 sits on the virtual ground, so its trim switches never see the output swing.
 * Rz = 36 kOhm sets the direct path rho = Rz C2 / Ts.
-xc2p0 vg2p zp rc_trim0 rc_trim1 rc_trim2 vss ctrim
-xc2p1 vg2p zp rc_trim0 rc_trim1 rc_trim2 vss ctrim
-xc2n0 vg2n zn rc_trim0 rc_trim1 rc_trim2 vss ctrim
-xc2n1 vg2n zn rc_trim0 rc_trim1 rc_trim2 vss ctrim
+xc2p0 vg2p zp rc_trim0 rc_trim1 rc_trim2 rc_trim3 vss ctrim
+xc2p1 vg2p zp rc_trim0 rc_trim1 rc_trim2 rc_trim3 vss ctrim
+xc2n0 vg2n zn rc_trim0 rc_trim1 rc_trim2 rc_trim3 vss ctrim
+xc2n1 vg2n zn rc_trim0 rc_trim1 rc_trim2 rc_trim3 vss ctrim
 xrzp zp outn vss sky130_fd_pr__res_high_po w=0.69 l=75.32
 xrzn zn outp vss sky130_fd_pr__res_high_po w=0.69 l=75.32
 

@@ -110,7 +110,7 @@ def test_live_value_within_bounds_passes():
     assert startup.check_live(5.2e-6) == 5.2e-6
 
 
-@pytest.mark.parametrize("current", [1e-9, 2.4e-6, 7.6e-6, 50e-6, -5e-6, float("nan")])
+@pytest.mark.parametrize("current", [1e-9, 2.4e-6, 10.1e-6, 50e-6, -5e-6, float("nan")])
 def test_live_value_outside_bounds_fails(current):
     with pytest.raises(StartupError, match="outside"):
         startup.check_live(current)
