@@ -2,8 +2,6 @@ import math
 import os
 import pathlib
 import re
-import resource
-import subprocess
 import sys
 
 import numpy as np
@@ -11,7 +9,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import sources  # noqa: E402
+from benches import ngspice, sources  # noqa: E402
 
 UNITS = 15
 CODES = (7, 8)
@@ -120,7 +118,6 @@ def deck(header, netlist, vdd, vrefp, vrefn, vcm):
         "ota1 and input-resistor offset in the first integrator",
         f".include {header}",
         f".include {netlist}",
-        f".include {ROOT / 'spice' / 'integ1.spice'}",
         "",
         *sources.rail_lines(vdd, vrefp, vrefn, vcm, R_SUPPLY, R_REFERENCE, R_VCM),
         "",
@@ -146,8 +143,8 @@ def deck(header, netlist, vdd, vrefp, vrefn, vcm):
         "* FIRST INTEGRATOR",
         f"xint vinp vinn vgp vgn outp outn {sel} range_lo vrefp vrefn vcm ibias vdd 0 integ1",
         "* R12 ends on the second virtual ground, which sits at vcm",
-        "rloadp outp vcm_source 60k",
-        "rloadn outn vcm_source 60k",
+        "rloadp outp vcm_source 42.9k",
+        "rloadn outn vcm_source 42.9k",
         "",
         "* RANGE SWITCH ON-RESISTANCE",
         "* Two spare input banks, one in each range, with the virtual ground held at vcm.",
@@ -198,17 +195,10 @@ def failed_line(log):
 
 
 def simulate(text):
-    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    path = folder / "offset.sp"
-    path.write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "offset.log").write_text(log)
-    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    status, log, seconds = ngspice.run(os.environ["SIGNOFF_DIR"], "offset", text)
     failure = failed_line(log)
-    if result.returncode != 0 or failure:
-        seen = failure or f"exit status {result.returncode}"
+    if status != 0 or failure:
+        seen = failure or f"exit status {status}"
         raise BenchError(f"ngspice failed on offset.sp ({seen}), see offset.log")
     return log, seconds
 

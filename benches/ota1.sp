@@ -1,5 +1,4 @@
 ota1 loop gain inside the first integrator
-.include ../spice/integ1.spice
 .include ../spice/integ2.spice
 .include ../spice/quantizer.spice
 
@@ -21,13 +20,15 @@ rsup2 vdd2_src vdd2 1
 xbias ibias ib2 vdd2 0 bias
 
 * INPUTS AND CONTROLS
-rinp vcm_src vinp 50
-rinn vcm_src vinn 50
+einp vinp_src vcm_src servo_dc 0 0.5
+rinp vinp_src vinp 50
+einn vinn_src vcm_src servo_dc 0 -0.5
+rinn vinn_src vinn 50
 vlo range_src 0 0
 rlo range_src range_lo 100
 vhi high_src 0 {vdd}
 rhi high_src high 100
-* DAC code 7, rc_trim 3
+* DAC code 7, rc_trim 5
 rsel14 0 sel14 100
 rsel13 0 sel13 100
 rsel12 0 sel12 100
@@ -44,39 +45,55 @@ rsel2 high sel2 100
 rsel1 high sel1 100
 rsel0 high sel0 100
 rtrim0 high trim0 100
-rtrim1 high trim1 100
-rtrim2 0 trim2 100
+rtrim1 0 trim1 100
+rtrim2 high trim2 100
+rtrim3 0 trim3 100
 
 * FIRST INTEGRATOR
 xint vinp vinn vgp vgn op on sel14 sel13 sel12 sel11 sel10 sel9 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 range_lo vrefp vrefn vcm ibias vdd 0 integ1
-xc1p0 vgp outn trim0 trim1 trim2 0 ctrim
-xc1p1 vgp outn trim0 trim1 trim2 0 ctrim
-xc1p2 vgp outn trim0 trim1 trim2 0 ctrim
-xc1p3 vgp outn trim0 trim1 trim2 0 ctrim
-xc1p4 vgp outn trim0 trim1 trim2 0 ctrim
-xc1n0 vgn outp trim0 trim1 trim2 0 ctrim
-xc1n1 vgn outp trim0 trim1 trim2 0 ctrim
-xc1n2 vgn outp trim0 trim1 trim2 0 ctrim
-xc1n3 vgn outp trim0 trim1 trim2 0 ctrim
-xc1n4 vgn outp trim0 trim1 trim2 0 ctrim
-cwx1p outp 0 30f
-cwx1n outn 0 30f
+xc1p0 vgp outn trim0 trim1 trim2 trim3 0 ctrim
+xc1p1 vgp outn trim0 trim1 trim2 trim3 0 ctrim
+xc1p2 vgp outn trim0 trim1 trim2 trim3 0 ctrim
+xc1p3 vgp outn trim0 trim1 trim2 trim3 0 ctrim
+xc1p4 vgp outn trim0 trim1 trim2 trim3 0 ctrim
+xc1p5 vgp outn trim0 trim1 trim2 trim3 0 ctrim
+xc1p6 vgp outn trim0 trim1 trim2 trim3 0 ctrim
+xc1n0 vgn outp trim0 trim1 trim2 trim3 0 ctrim
+xc1n1 vgn outp trim0 trim1 trim2 trim3 0 ctrim
+xc1n2 vgn outp trim0 trim1 trim2 trim3 0 ctrim
+xc1n3 vgn outp trim0 trim1 trim2 trim3 0 ctrim
+xc1n4 vgn outp trim0 trim1 trim2 trim3 0 ctrim
+xc1n5 vgn outp trim0 trim1 trim2 trim3 0 ctrim
+xc1n6 vgn outp trim0 trim1 trim2 trim3 0 ctrim
 
-* DC PATH
-* A 1 kH inductor across each C1 holds the outputs at the virtual grounds for the operating point.
-* It resonates with C1 near 1 kHz and is open far below the loop's crossover.
-ldcp vgp outn 1k
-ldcn vgn outp 1k
+* DC SERVO
+* A bench amplifier sets the differential input so that the outputs sit vtarget apart, as the
+* second DAC's current through R12 sets them in the modulator. The virtual grounds then sit
+* where the input resistors and the DAC hold them, and R12 is the outputs' only DC load. The
+* filter (1 Ohm into 1 MF) leaves every loop in the sweeps to the op-amp. Its resistor is kept
+* small because gmin stepping loads every node and would open a high-impedance filter.
+vtarget target 0 0
+bservo servo 0 v = 1e3*(v(target) - v(outp) + v(outn))
+rservo servo servo_dc 1
+cservo servo_dc 0 1meg
 
 * SECOND INTEGRATOR
 * The real integ2 with its op-amp loads the first integrator's outputs through R12. A 1 kH
 * inductor across each C2 closes ota2's DC loop through Rz for the operating point.
-xint2 outp outn x2p x2n sel14 sel13 sel12 sel11 sel10 sel9 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 trim2 trim1 trim0 vrefp vrefn vcm ib2 vdd2 0 integ2
+xint2 outp outn x2p x2n sel14 sel13 sel12 sel11 sel10 sel9 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 trim3 trim2 trim1 trim0 vrefp vrefn vcm ib2 vdd2 0 integ2
 ldc2p xint2.vg2p xint2.zp 1k
 ldc2n xint2.vg2n xint2.zn 1k
 vclk clk_src 0 0
 rclk clk_src clk 100
 xq x2p x2n clk therm14 therm13 therm12 therm11 therm10 therm9 therm8 therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0 vrefp vrefn vdd2 0 quantizer
+
+* TAIL REPLICA
+* Extracted devices are renumbered, so the tail's saturation voltage is read from a bench copy
+* of the fixed tail source (MB1) with the same gate, source and drain voltages. The copy has a
+* supply of its own, so that vsup reads ota1 alone.
+vsuprep vddrep 0 {vdd}
+etail tail_copy 0 xint.xota.tail 0 1
+xtailcopy tail_copy ibias vddrep vddrep sky130_fd_pr__pfet_01v8 w=48 l=1 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
 
 * LOOP BREAK
 * Differential loop: voltage and current injection at the op-amp outputs (Tian).
@@ -97,7 +114,7 @@ set num_threads=1
 op
 let idd_ua = -1e6*i(vsup)
 let power_uw = idd_ua*v(vdd)
-let tail_vds_margin_mv = 1e3*(v(vdd) - v(xint.xota.tail) - @m.xint.xota.xmb1.msky130_fd_pr__pfet_01v8[vdsat])
+let tail_vds_margin_mv = 1e3*(v(vdd) - v(xint.xota.tail) - @m.xtailcopy.msky130_fd_pr__pfet_01v8[vdsat])
 let out_cm_mv = 1e3*(v(op) + v(on))/2
 print idd_ua power_uw tail_vds_margin_mv out_cm_mv
 
@@ -180,5 +197,30 @@ if ac4.cmfb2_pm_deg < cmfb1_pm_deg
   let cmfb_pm_deg = ac4.cmfb2_pm_deg
 end
 print cmfb_pm_deg
+
+* DC GAIN
+* The op-amp's own differential DC gain, d(vout)/d(vin) at its pins, taken from two transfer
+* functions of the servo's set point at the operating point. It is read with the outputs
+* balanced and at both ends of x1's swing (0.66 V differential, each side 0.37 to 1.03 V).
+tf v(outp,outn) vtarget
+set to_out = "$&transfer_function"
+tf v(vgp,vgn) vtarget
+let dc_gain_db = db($to_out/transfer_function)
+print dc_gain_db
+set gain_swing = 1000
+foreach shift -0.66 0.66
+  alter vtarget dc=$shift
+  op
+  tf v(outp,outn) vtarget
+  set to_out = "$&transfer_function"
+  tf v(vgp,vgn) vtarget
+  let gain_end_db = db($to_out/transfer_function)
+  print gain_end_db
+  if gain_end_db < $gain_swing
+    set gain_swing = "$&gain_end_db"
+  end
+end
+let dc_gain_swing_db = $gain_swing
+print dc_gain_swing_db
 .endc
 .end

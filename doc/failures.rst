@@ -230,3 +230,62 @@ Single-tone trim phase locked to the quantizer's pattern
 With one periodic tone the codes lock into a pattern of 8 or 12 clocks, so the phase error
 does not average out over a longer window. The procedure averages the estimates of two tones,
 which cut the worst error in the loop model from 5 to 3 %.
+
+ota1 lost its gain hot
+----------------------
+
+At 105 C the modulator's transfer lost gain with the loop stable (+2.97 % of full scale at
+-0.6 at tt, up to +12.3 % at ff_hot). ota1's DC gain was 50 dB at tt and 33 dB at ff_hot, and
+1 dB at the end of x1's swing there. The feedforward pair drove the outputs directly, so it
+left saturation above vcm + abs(Vt), about 0.78 V at ff_hot, and its short channel loaded the
+outputs. The L = 10 cascode-bias diode also rose to 1.47 V at ff_hot, which put the
+first-stage cascode in triode, and the fixed first-stage level left the input pair 0.26 V.
+The feedforward path is now folded, the first-stage cascodes are lvt devices on vbn, and the
+first-stage level comes from a wider vref1 diode. ota1's DC gain is 63 to 70 dB at every
+corner and holds at the ends of the swing, and ff_hot reads 0.16 % at -0.6 of full scale.
+
+ota1's offset came from its sinks
+---------------------------------
+
+The load sinks and the first CMFB sinks had 0.43 and 0.16 of the input pair's
+transconductance, so together they gave as much offset as the pair. The sinks are now long
+devices over 20 kOhm res_high_po degeneration, and the first CMFB controls a share of the
+input tail, where its mismatch moves only the common mode. The table of shares is in
+``doc/offset.rst``.
+
+The ota1 bench read the replica's current as ota1's
+---------------------------------------------------
+
+The bench replica of the tail source shared ota1's supply, so the reported power included its
+20 uA. The replica now has a supply of its own.
+
+DC gain of ota1 was hard to read in the integrator
+--------------------------------------------------
+
+The 1 kH inductors that closed the DC path loaded the outputs with Rin and the DAC, about
+20 kOhm a side, so the bench could not read the op-amp's own gain. A bench servo behind a
+1 GOhm filter failed to converge under gmin stepping, feeding the outputs back through a
+buffer latched the input pair off at ss_cold, and DC sweeps converged to wrong points. The
+bench now holds the outputs with a servo behind a 1 Ohm, 1 MF filter and reads the gain from
+two transfer-function runs at each point.
+
+Low-current mirrors of ota1 missed their ratio
+----------------------------------------------
+
+Single-finger copies at L = 2 of the 4 um-finger reference were 30 % off, so every 2.5 uA
+mirror is kept at L = 1 with two fingers.
+
+ota1's output common mode rose at ss_fast_rc
+--------------------------------------------
+
+With the new ota2 and DAC units in the netlist, ota1's output CMFB ran out of range at
+ss_fast_rc and the outputs sat at 0.84 V. The fixed fold sink was removed, so the CMFB sink
+carries the whole fold current.
+
+Offset samples left the bench's output window
+---------------------------------------------
+
+One sample in 30 left the offset bench's 0.55 V output window at tt, ss_cold and ff_cold,
+because the sink and tail mismatch moved the first stage's level and, through the second
+stage, the outputs. The first CMFB's share of the tail was made three times larger and the
+output CMFB sink wider.
