@@ -22,7 +22,7 @@ else
 $(error RANGE must be hi or lo, not '$(RANGE)')
 endif
 
-.PHONY: all netlist cosim typ corners sine trim-map mc test layout model datasheet clean
+.PHONY: all netlist cosim typ corners sine transfer trim-map mc test layout model datasheet clean
 
 all: netlist cosim
 
@@ -77,6 +77,12 @@ CORNER ?= tt
 sine: netlist cosim $(VENV)/installed
 	signoff sim $(CONFIG) sine --corner $(CORNER) --at range_lo=$(RANGE_LO) --at clocks=$(N) --at amp=$(AMP) \
 		-j 1 --out build/sine/$(CORNER)_$(RANGE)_$(N)
+
+# DC TRANSFER
+# -0.9 to +0.9 of full scale in steps of 0.1, both ranges, about 40 CPU-minutes a run.
+TRANSFER_CORNERS ?= tt,ss_hot,ff_hot
+transfer: netlist cosim $(VENV)/installed
+	signoff sim $(CONFIG) transfer --corner $(TRANSFER_CORNERS) --at range_lo=0,1 --out build/transfer
 
 # TRIM MAP
 # The map comes from transistor runs, so it is rerun after any change to the loop.

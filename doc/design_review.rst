@@ -132,3 +132,112 @@ Second round
      - A configuration of kind analog for integ1 with DRC, LVS and the ota1 and offset benches
        on the extracted netlist.
      - Not built yet: listed in ``signoff/pending`` until the layout lands.
+
+Third round: the first circuit
+------------------------------
+
+The first whole circuit was read netlist by netlist, its dc waveforms were plotted, each
+block's shortest bench and the dc bench were run at the crossing corners, and transistor runs
+with a -3 dBFS tone measured its SNDR. The crossing corners ff_hot, ss_fast_rc and
+ff_slow_rc and the row function_crossings came from this round. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 26 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R3-1
+     - high
+     - The pins-only trim read every low-RC part as nominal and chose code 3 where 7 was due,
+       so the loop oscillated at ss_fast_rc (1.2 to 3.2 % error) and missed at ff_cold. Its
+       0.4 of full scale step drove the quantizer and op-amps out of their linear range.
+     - A procedure that reads the phase of the output codes against two stepped sines of 0.2
+       of full scale (codes stay within 4 to 11) at code 12, through a map characterised on
+       the transistor modulator (``make trim-map``, ``model/trim_map.csv``).
+     - ``tests/test_trim.py``; the dc bench prints the chosen code, the due code and the loop
+       factor at every corner; rows function, function_crossings and loop_factor.
+   * - R3-2
+     - high
+     - With 3-bit steps of 8.8 % and a code held from 27 C, a slow part reached 1.05 of the
+       prototype at 105 C from RC alone, about 1.1 with the op-amps' slowing.
+     - A fourth trim bit (``rc_trim[3:0]``, 0.229 pF in each 5 pF cell, about 4.4 % a step),
+       and a code chosen to put the loop factor at 27 C nearest 0.8625, the middle of 0.78 to
+       0.97 once the resistor's drift to both ends is taken out.
+     - Own row loop_factor (0.78 to 0.97 at all seven corners, from the dc bench's run of the
+       unit segment and the ctrim cell at the corner's temperature).
+   * - R3-3
+     - high
+     - At 105 C the transfer lost gain with the loop stable: +2.97 % at -0.6 of full scale
+       at tt and up to +12.3 % at ff_hot. ota1's DC gain was 33 dB at ff_hot and 1 dB at the
+       end of x1's swing.
+     - ota1's feedforward path folded, lvt first-stage cascodes, a first-stage level that
+       tracks the pair (``doc/failures.rst``). DC gain 63 to 70 dB at every corner, held at
+       the ends of the swing.
+     - The ota1 bench prints ``dc_gain_db`` and ``dc_gain_swing_db`` at all seven corners;
+       row function_crossings at ff_hot and ff_slow_rc.
+   * - R3-4
+     - high
+     - offset_hi missed at every corner (-5.2 to -6.3 mV); ota1's load and CMFB sinks gave as
+       much offset as its input pair.
+     - Long degenerated load sinks and the first CMFB moved to a share of the tail. The table
+       of each device's share is in ``doc/offset.rst``.
+     - Row offset_hi (30 samples at four corners), 3.0 to 3.3 mV on the schematic.
+   * - R3-5
+     - medium
+     - x1 reached about 1.16 V a side, past the range of ota1's feedforward pair, which gave
+       HD3 and the in-band comb of odd harmonics that looked like a flat floor.
+     - x1 scaled down 1.4 times: C1 seven 5 pF cells a side, R12 42.86 kOhm.
+     - The dc bench prints x1's and x2's peak; ``make transfer`` (recorded in
+       ``doc/transfer.rst``); ``make sine``.
+   * - R3-6
+     - medium
+     - ota2 was a class-AB symmetrical OTA, not the feedforward op-amp the specification asks
+       for, with 45.2 deg of margin at ff_hot.
+     - A Miller-compensated gain stage with a feedforward pair into the outputs, fixed
+       sources of 12.5 uA a side for the Rz current, and a proportional CMFB.
+     - Rows ota2_pm and ota2_cmfb_pm at all seven corners (65.5 deg worst on the schematic);
+       the ota2 bench prints ``ugf_mhz`` (11 MHz worst) and ``dc_gain_db``.
+   * - R3-7
+     - medium
+     - At ff_hot the bias gave 7.76 uA, outside the start-up bench's own bound of 2.5 to
+       7.5 uA, so bias_startup had no figure there.
+     - The bound is taken from the design's spread over the seven corners (3.35 to 7.76 uA)
+       with about 25 % beyond both ends: 2.5 to 10 uA. A bias that never starts sits at a few
+       nA and still fails.
+     - Row bias_startup at all seven corners; ``tests/test_startup.py``; the planted fault
+       startup_gate_grounded.
+   * - R3-8
+     - high
+     - Rin and Ru1 each carried one contact head, so drawn as segments Ru1 either missed LVS
+       or moved its ratio to Rin by 1.2 %. The leaves held ideal wire-load capacitors.
+     - Every core resistor is the unit segment (W = 0.69, L = 83.7): Rin hi one, Rin lo two in
+       parallel, Ru1 fifteen in series. The DAC drivers were widened to about 0.5 kOhm, so
+       Ru1's drivers balance the range switch (unit current 2.0004 uA against 2.0005 uA from
+       Rin at tt). The core's leaves hold no ideal capacitors.
+     - LVS in ``signoff/integ1.toml``; the match bench (``make mc``) prints the unit
+       currents and both banks' resistance.
+   * - R3-9
+     - medium
+     - The ota1 deck probed a device by name, which an extracted core renumbers, and the
+       offset and dc benches included integ1 themselves.
+     - Margins from node voltages and a bench replica of the tail source; integ1 comes from the
+       sign-off netlist only; rin stays a listed cell for the offset bench's switch banks.
+     - Every row of ``signoff/murdel.toml`` runs on the extracted core; ota1_ugf in
+       ``signoff/integ1.toml``.
+   * - R3-10
+     - medium
+     - CI would grow to 34 to 37 minutes with the crossing rows, the model and the layout.
+     - The trim takes 46 to 59 s of CPU instead of 80 to 90 s, and one extracted dc run was
+       timed before the crossings were added.
+     - The CI wall time in the README.
+   * - R3-11
+     - high
+     - On transistors the modulator sat 25 to 35 dB under its ideal loop (53.1 dB at tt).
+     - Taken apart clock by clock, the error entered at the first integrator as odd harmonics
+       of the tone from ota1's falling gain at large outputs (``doc/failures.rst``). Fixed by
+       the x1 scaling (R3-5) and ota1's gain (R3-3).
+     - ``make sine``, recorded in ``doc/sine.rst`` at tt and ss_cold.
