@@ -95,9 +95,18 @@ mc: netlist $(VENV)/installed
 test: netlist cosim $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
-# NOT BUILT YET
-layout:
-	@echo "make layout: the integ1 layout is not drawn yet (listed in signoff/pending)" >&2; exit 2
+# LAYOUT
+# Magic runs in batch with no input, so a Tcl error ends the run, and the size line that the
+# script prints last shows that it got to the end.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/integ1.mag netlist $(VENV)/installed
+	signoff run signoff/integ1.toml
+
+build/layout/integ1.mag: layout/integ1.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/integ1.tcl < /dev/null > magic.log 2>&1
+	@grep -q '^integ1 ' build/layout/magic.log || { tail -20 build/layout/magic.log >&2; echo "error: Magic did not finish integ1" >&2; rm -f $@; exit 1; }
 
 model:
 	@echo "make model: the error-and-noise model is not built yet (listed in signoff/pending)" >&2; exit 2
@@ -106,4 +115,4 @@ datasheet:
 	@echo "make datasheet: the datasheet is not built yet (listed in signoff/pending)" >&2; exit 2
 
 clean:
-	rm -rf build/xschem build/cosim build/signoff build/work
+	rm -rf build/xschem build/cosim build/signoff build/work build/layout build/extracted
