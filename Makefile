@@ -63,34 +63,45 @@ $(COSIM): rtl/dwa.sv rtl/dwa_cosim.sv
 	cp build/cosim/work/dwa_cosim.so $@
 
 # BENCHES
-typ: netlist cosim $(VENV)/installed
-	signoff sim $(CONFIG) dc --corner tt
+# The benches run on the extracted integ1 core. SCHEMATIC=1 runs them on its schematic, which
+# takes about a third of the time.
+SCHEMATIC ?=
+ifneq ($(filter-out 1,$(SCHEMATIC)),)
+$(error SCHEMATIC must be 1 or unset, not '$(SCHEMATIC)')
+endif
+VIEW := $(if $(SCHEMATIC),--schematic,)
+CORE := $(if $(SCHEMATIC),,build/layout/integ1.mag)
 
-corners: netlist cosim $(VENV)/installed
-	signoff sim $(CONFIG) dc --at range_lo=$(RANGE_LO)
+typ: netlist cosim $(CORE) $(VENV)/installed
+	signoff sim $(CONFIG) dc --corner tt $(VIEW)
+
+corners: netlist cosim $(CORE) $(VENV)/installed
+	signoff sim $(CONFIG) dc --at range_lo=$(RANGE_LO) $(VIEW)
 
 # TONE ON TRANSISTORS
 # N=2048 is a quick look; the record is N=8192, about two hours a corner.
 N ?= 2048
 AMP ?= -3
 CORNER ?= tt
-sine: netlist cosim $(VENV)/installed
+sine: netlist cosim $(CORE) $(VENV)/installed
 	signoff sim $(CONFIG) sine --corner $(CORNER) --at range_lo=$(RANGE_LO) --at clocks=$(N) --at amp=$(AMP) \
-		-j 1 --out build/sine/$(CORNER)_$(RANGE)_$(N)
+		$(VIEW) -j 1 --out build/sine/$(CORNER)_$(RANGE)_$(N)$(if $(SCHEMATIC),_schematic,)
 
 # DC TRANSFER
 # -0.9 to +0.9 of full scale in steps of 0.1, both ranges, about 40 CPU-minutes a run.
 TRANSFER_CORNERS ?= tt,ss_hot,ff_hot
-transfer: netlist cosim $(VENV)/installed
-	signoff sim $(CONFIG) transfer --corner $(TRANSFER_CORNERS) --at range_lo=0,1 --out build/transfer
+transfer: netlist cosim $(CORE) $(VENV)/installed
+	signoff sim $(CONFIG) transfer --corner $(TRANSFER_CORNERS) --at range_lo=0,1 $(VIEW) \
+		--out build/transfer$(if $(SCHEMATIC),_schematic,)
 
 # TRIM MAP
 # The map comes from transistor runs, so it is rerun after any change to the loop.
+JOBS ?= 1
 trim-map: netlist cosim $(VENV)/installed
-	$(PYTHON) -m model.trim_map
+	$(PYTHON) -m model.trim_map --jobs $(JOBS)
 
-mc: netlist $(VENV)/installed
-	signoff sim $(CONFIG) offset match --samples 30
+mc: netlist $(CORE) $(VENV)/installed
+	signoff sim $(CONFIG) offset match --samples 30 $(VIEW)
 
 test: netlist cosim $(VENV)/installed
 	$(PYTHON) -m pytest -q tests

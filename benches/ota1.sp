@@ -109,6 +109,8 @@ ixn 0 xint.xota.xn dc 0 ac 0
 chold1 xint.xota.vc1 0 1e-18
 chold2 xint.xota.vc2 0 1e-18
 
+* The default sparse solver stays: with KLU the servo latched ota1 off at ss_cold.
+
 .control
 set num_threads=1
 op

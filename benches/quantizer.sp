@@ -66,10 +66,27 @@ let input = v(inp_src) - v(inn_src)
 
 * THRESHOLDS AND DELAY
 * The threshold is taken midway between the input at the last clock that read 0 and the first that read 1.
+* Just under threshold the latch can pulse high for about 1.5 ns after the rising edge. The DWA reads
+* the code at the falling edge, so a rise counts only if the output is still high 10 ns before it.
 let error_max = 0
 let delay_max = 0
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
-  meas tran trip when v(therm$k)=$&half rise=1 td=$&ramp_start
+  let rise_count = 1
+  let decided = 0
+  while decided = 0
+    meas tran trip when v(therm$k)=$&half rise=$&rise_count td=$&ramp_start
+    let sample = (floor(trip/period) + 1)*period - 10e-9
+    meas tran level find v(therm$k) at=$&sample
+    if level > half
+      let decided = 1
+    else
+      let rise_count = rise_count + 1
+    end
+    if rise_count > 20
+      echo "error: therm$k pulsed 20 times without holding a decision"
+      quit 1
+    end
+  end
   let edge_count = floor((trip - period/2)/period) + 1
   meas tran edge when v(clk)=$&half rise=$&edge_count
   let delay = trip - edge

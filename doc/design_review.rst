@@ -175,8 +175,8 @@ ff_slow_rc and the row function_crossings came from this round. No limit was eas
        at tt and up to +12.3 % at ff_hot. ota1's DC gain was 33 dB at ff_hot and 1 dB at the
        end of x1's swing.
      - ota1's feedforward path folded, lvt first-stage cascodes, a first-stage level that
-       tracks the pair (``doc/failures.rst``). DC gain 63 to 70 dB at every corner, held at
-       the ends of the swing.
+       tracks the pair (Design failures, "ota1 lost its gain hot"). DC gain 62 to 70 dB at
+       every corner, held at the ends of the swing.
      - The ota1 bench prints ``dc_gain_db`` and ``dc_gain_swing_db`` at all seven corners;
        row function_crossings at ff_hot and ff_slow_rc.
    * - R3-4
@@ -184,15 +184,16 @@ ff_slow_rc and the row function_crossings came from this round. No limit was eas
      - offset_hi missed at every corner (-5.2 to -6.3 mV); ota1's load and CMFB sinks gave as
        much offset as its input pair.
      - Long degenerated load sinks and the first CMFB moved to a share of the tail. The table
-       of each device's share is in ``doc/offset.rst``.
-     - Row offset_hi (30 samples at four corners), 3.0 to 3.3 mV on the schematic.
+       of each device's share is in the note Input offset of ota1.
+     - Row offset_hi (30 samples at four corners), 3.4 to 3.7 mV on the schematic with the
+       150/4 input pair that the drawn core's bandwidth needed.
    * - R3-5
      - medium
      - x1 reached about 1.16 V a side, past the range of ota1's feedforward pair, which gave
        HD3 and the in-band comb of odd harmonics that looked like a flat floor.
      - x1 scaled down 1.4 times: C1 seven 5 pF cells a side, R12 42.86 kOhm.
      - The dc bench prints x1's and x2's peak; ``make transfer`` (recorded in
-       ``doc/transfer.rst``); ``make sine``.
+       the note DC transfer); ``make sine``.
    * - R3-6
      - medium
      - ota2 was a class-AB symmetrical OTA, not the feedforward op-amp the specification asks
@@ -238,6 +239,7 @@ ff_slow_rc and the row function_crossings came from this round. No limit was eas
      - high
      - On transistors the modulator sat 25 to 35 dB under its ideal loop (53.1 dB at tt).
      - Taken apart clock by clock, the error entered at the first integrator as odd harmonics
-       of the tone from ota1's falling gain at large outputs (``doc/failures.rst``). Fixed by
+       of the tone from ota1's falling gain at large outputs (Design failures, "In-band floor of
+       the first circuit was ota1's output range"). Fixed by
        the x1 scaling (R3-5) and ota1's gain (R3-3).
-     - ``make sine``, recorded in ``doc/sine.rst`` at tt and ss_cold.
+     - ``make sine``, recorded in the note Tone runs on transistors at tt and ss_cold.

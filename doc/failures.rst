@@ -250,8 +250,8 @@ ota1's offset came from its sinks
 The load sinks and the first CMFB sinks had 0.43 and 0.16 of the input pair's
 transconductance, so together they gave as much offset as the pair. The sinks are now long
 devices over 20 kOhm res_high_po degeneration, and the first CMFB controls a share of the
-input tail, where its mismatch moves only the common mode. The table of shares is in
-``doc/offset.rst``.
+input tail, where its mismatch moves only the common mode. The table of shares is in the
+note Input offset of ota1.
 
 The ota1 bench read the replica's current as ota1's
 ---------------------------------------------------
@@ -289,3 +289,50 @@ One sample in 30 left the offset bench's 0.55 V output window at tt, ss_cold and
 because the sink and tail mismatch moved the first stage's level and, through the second
 stage, the outputs. The first CMFB's share of the tail was made three times larger and the
 output CMFB sink wider.
+
+The extracted core slowed the dc bench past its time-out
+--------------------------------------------------------
+
+The first dc run on the extracted core did not finish in 20 minutes, and its trim run alone
+took 483 s of CPU against 59 s on the schematic. The extraction adds about 6,600 wiring
+capacitors, most of them between nets, and gives each of the core's 408 transistor fingers and
+dummies an instance of its own.
+A quarter of the trim run at tt took 161 s with ngspice's default sparse solver, 118 s with
+every coupling capacitor moved to ground, 90 s with KLU and 86 s with both. The coupling
+capacitors are kept, and the dc, transfer, sine and offset benches select KLU. An offset sample
+of the extracted core then takes 50 s instead of 139 s, with the same figures to nine digits.
+The schematic run of the trim deck takes 33 s with KLU. The ota1 deck keeps the sparse solver
+(see below).
+
+The quantizer bench read latch pulses as decisions
+--------------------------------------------------
+
+At ff_hot the bench gave comparator 13 a threshold of 386 mV against 480 mV. Just under its
+threshold the comparator's latch pulses high for about 1.5 ns right after the rising clock
+edge, and the bench took the first rise of the output as the decision. The DWA reads the
+thermometer code at the falling edge, so the pulse never reaches a DAC. The bench now counts a
+rise only if the output still holds 10 ns before the next falling edge, and ff_hot reads a
+worst threshold error of 10 mV. The same bench also ran past its 10-minute time-out at tt, so
+it now has 30 minutes.
+
+ota1 missed 12 MHz extracted at the slow corners
+------------------------------------------------
+
+ota1's unity-gain frequency in the integrator is the feedforward transconductance over about
+4.5 pF on each virtual ground, and the 800 um2 input pair was a large part of that load. The
+extraction took another 15 to 20 %, so the drawn core read 11.60 MHz at ss_hot and 10.71 MHz at
+ff_slow_rc. The pair is now 150/4 (600 um2) and the feedforward tail 71 uA instead of 61 uA.
+The schematic reads 15.7 to 29.5 MHz over the seven corners and the extracted core 14.18 MHz at
+ss_hot and 12.97 MHz at ff_slow_rc. The offset bound rose from 3.0 to 3.3 mV to 3.4 to 3.7 mV.
+Cutting C1 and C2 of the compensation instead dropped the phase margin to 56 deg, and a tail of
+81 uA latched the operating point.
+
+KLU latched the ota1 bench's servo
+----------------------------------
+
+With KLU selected, the ota1 bench's operating point at ss_cold settled with the servo at
++3.5 V, both virtual grounds driven to the rails and both pairs off, with the old and the new
+ota1 alike. At ss_fast_rc only the later analyses, which solve the operating point again, hit
+it. The sparse solver finds the balanced point, so the ota1 deck keeps it. Node sets on the
+servo and the virtual grounds found the balanced point under KLU but crashed the transfer-
+function analysis.

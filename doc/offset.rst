@@ -4,8 +4,8 @@ Input offset of ota1
 The modulator's input offset comes almost entirely from ota1 and is referred to the input
 through the resistor ratio, which doubles it in the hi range because Rin equals the parallel
 DAC resistance. The specification allows 5 mV at 3 sigma and we aim at 4 mV so that the drawn
-core keeps a margin. That leaves about 0.6 mV of sigma for ota1 itself, and the input pair
-alone takes 0.54 mV of it at 800 um2 a device.
+core keeps a margin. That leaves about 0.65 mV of sigma for ota1 itself, and the input pair
+alone takes 0.63 mV of it at 600 um2 a device.
 
 Each device's share is its sensitivity times the sigma of its threshold. The sensitivity is
 the shift of the op-amp's input offset for a 1 mV step in series with the device's gate, read
@@ -51,7 +51,7 @@ second stage, the feedforward pair and the output CMFB all sit behind the first 
 ========================= ============ =========== ============ ==========
 Device (one of the pair)  Size (um)    Sensitivity Sigma        Share (mV)
 ========================= ============ =========== ============ ==========
-M1, M2 input pair         200/4        0.99        0.385 mV     0.383
+M1, M2 input pair         150/4        0.99        0.445 mV     0.441
 R5, R6 sink degeneration  1.41/86.8    0.49 /%     0.19 %       0.09
 M5, M6 load sinks         16/8         0.19        0.30 mV      0.058
 M3, M4 load cascodes      32/0.5       0.007       1.38 mV      0.010
@@ -59,9 +59,11 @@ M18, M19 feedforward pair 300/0.35     0.006       1.06 mV      0.007
 M20, M21 second stage     20/1         0.004       0.76 mV      0.003
 ========================= ============ =========== ============ ==========
 
-The total is 0.56 mV for ota1, which is 3.4 mV at 3 sigma at the input, and the pair is nine
-tenths of it. A larger pair would cut it further but adds its gate capacitance to both virtual
-grounds, which the unity-gain frequency cannot spare.
+The total is 0.64 mV for ota1, which is 3.9 mV at 3 sigma at the input, and the pair is nine
+tenths of it. The pair was 200/4 (0.56 mV in all) until the extracted core missed its
+unity-gain frequency at the slow corners, because the pair's gate capacitance loads both
+virtual grounds. At 150/4 it gives up a quarter of its area for about 0.5 mV of the bound.
+The pair's sensitivity is the one read at 200/4, and its sigma is scaled by the area.
 
 The shares were made from the run folder that
 ``signoff sim signoff/murdel.toml ota1 --corner tt`` leaves. Its deck was copied with every
@@ -90,14 +92,15 @@ larger magnitude of mean minus and mean plus 3 sigma.
 ========= ========== =========== ============ =================
 Corner    Mean (mV)  Sigma (mV)  Bound (mV)   ota1 sigma (mV)
 ========= ========== =========== ============ =================
-tt        0.25       0.99        3.21         0.49
-ss_hot    0.29       1.00        3.30         0.50
-ss_cold   0.07       0.98        3.01         0.49
-ff_cold   0.17       0.97        3.09         0.49
+tt        0.29       1.11        3.63         0.56
+ss_hot    0.33       1.13        3.72         0.57
+ss_cold   0.11       1.11        3.43         0.55
+ff_cold   0.21       1.10        3.50         0.55
 ========= ========== =========== ============ =================
 
-The first circuit gave -5.2 to -6.3 mV at the same corners. The output common mode moves
-with mismatch by about 33 mV sigma (600 to 780 mV over the samples), mostly through the
-first stage's common mode, which sets the second-stage current. In an earlier cut, with a
+With the 200/4 pair the bound was 3.0 to 3.3 mV, and the first circuit gave -5.2 to -6.3 mV
+at the same corners. The output common mode moves with mismatch by about 33 mV sigma (630 to
+830 mV over the samples), mostly through the first stage's common mode, which sets the
+second-stage current. In an earlier cut, with a
 smaller tail share for the first CMFB and a narrower output CMFB sink, one sample in 30 left
 the bench's 0.55 V window at three corners.

@@ -5,10 +5,10 @@
 # pair with an odd number of drain-sharing finger pairs stays a little off the common centroid
 # (ABBAABBAAB for the input pair puts each centroid 0.1 pair from the centre).
 #   name   model          w     l     source  body    pattern           letter gate drain ...
-set mirror_half ffpfftffnfifpftfnff
+set mirror_half ffpfftfffnfifpftffnff
 set mirror_pairs ${mirror_half}crptnvk[string reverse $mirror_half]
 set ota_groups [list \
-  in    pfet_01v8_lvt  20    4     tail    tail    ddAABBBBAAAABBBBAAAABBdd {A vgp xp B vgn xn} \
+  in    pfet_01v8_lvt  15    4     tail    tail    ddAABBBBAAAABBBBAAAABBdd {A vgp xp B vgn xn} \
   ff    pfet_01v8_lvt  15    0.35  tailf   tailf   ddAABBBBAAAABBBBAAAABBBBAAAABBBBAAAABBBBAAdd {A vgp fn B vgn fp} \
   cm1   pfet_01v8_lvt  5     1     tailc1  tailc1  ddABBAdd          {A xp dc1 B xn dc1} \
   cm1r  pfet_01v8_lvt  5     1     tailc1  tailc1  AAAA              {A vref1 dr1} \

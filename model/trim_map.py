@@ -1,4 +1,5 @@
 import argparse
+import concurrent.futures
 import os
 import pathlib
 import sys
@@ -92,13 +93,17 @@ def write(rows, path):
 def main():
     parser = argparse.ArgumentParser(description="Characterise the trim procedure's map on the transistor loop.")
     parser.add_argument("--out", type=pathlib.Path, default=trim.MAP)
+    parser.add_argument("--jobs", type=int, default=1, help="runs at a time, one ngspice thread each")
     args = parser.parse_args()
+    if args.jobs < 1:
+        parser.error(f"--jobs must be at least 1, not {args.jobs}")
     if "PDK_ROOT" not in os.environ:
         raise RuntimeError("PDK_ROOT must name the folder that holds the sky130A kit")
     WORK.mkdir(parents=True, exist_ok=True)
     cells = netlist(WORK)
-    rows = [measure("fit", *point, cells) for point in FIT]
-    rows += [measure("check", *point, cells) for point in CHECK]
+    points = [("fit", *point, cells) for point in FIT] + [("check", *point, cells) for point in CHECK]
+    with concurrent.futures.ProcessPoolExecutor(max_workers=args.jobs) as pool:
+        rows = list(pool.map(measure, *zip(*points)))
     write(rows, args.out)
 
     # CHECKS

@@ -27,9 +27,9 @@ C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=ibias}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l7 lab=tail}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l8 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MB2 W=192 L=1 nf=48 mult=1 model=pfet_01v8 spiceprefix=X
-ad=27.84 as=29 pd=205.92 ps=214.5 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-T {feedforward tail, 61 uA, sets the unity-gain frequency} 640 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MB2 W=224 L=1 nf=56 mult=1 model=pfet_01v8 spiceprefix=X
+ad=32.48 as=33.64 pd=240.24 ps=248.82 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {feedforward tail, 71 uA, sets the unity-gain frequency. The slow corners need it above 14.5 MHz} 640 -70 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l10 lab=ibias}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l11 lab=tailf}
@@ -77,15 +77,15 @@ C {devices/lab_pin.sym} 2380 0 0 0 {name=l34 lab=ibias}
 C {devices/lab_pin.sym} 2420 30 0 0 {name=l35 lab=outn}
 C {devices/lab_pin.sym} 2420 0 0 0 {name=l36 lab=vdd}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=M1 W=200 L=4 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad=29 as=34.8 pd=202.9 ps=243.48 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-T {lvt for the 0.7 V input. 800 um2 for offset, sigma(Vos) of the pair 0.54 mV} 40 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=M1 W=150 L=4 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad=21.75 as=26.1 pd=152.9 ps=183.48 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {lvt for the 0.7 V input. 600 um2, sigma(Vos) of the pair 0.63 mV. Its gate capacitance sits on both virtual grounds, so it is kept no larger than the offset needs} 40 230 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l37 lab=tail}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l38 lab=inp}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l39 lab=xp}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l40 lab=tail}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 300 0 0 {name=M2 W=200 L=4 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad=29 as=34.8 pd=202.9 ps=243.48 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 300 0 0 {name=M2 W=150 L=4 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad=21.75 as=26.1 pd=152.9 ps=183.48 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 T {matches M1} 340 230 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 320 270 0 0 {name=l41 lab=tail}
 C {devices/lab_pin.sym} 280 300 0 0 {name=l42 lab=inn}

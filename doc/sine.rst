@@ -1,0 +1,38 @@
+Tone runs on transistors
+========================
+
+The SNDR rows of the specification are judged on the error-and-noise model, so we check that
+the circuit itself reaches them. ``make sine`` runs the whole modulator on transistors with
+the DWA co-simulated and a -3 dBFS tone at 5.4375 kHz (29 cycles in 8192 clocks) in the hi
+range, with no mismatch and the trim code that the procedure chose for the part. The codes
+are windowed (Blackman-Harris) and the SNDR is taken over the 24 kHz band. Our own target is
+78 dB at tt and ss_cold.
+
+The record was made with
+
+.. code-block:: sh
+
+   make sine N=8192 CORNER=tt SCHEMATIC=1
+   make sine N=8192 CORNER=ss_cold SCHEMATIC=1
+
+which run ``signoff sim signoff/murdel.toml sine`` on the core's schematic. The runs used the
+ota1 of the previous sizes (200/4 input pair, 61 uA feedforward tail) and the trim map made
+for it. They have not been repeated with the final ota1, whose DC gain is the same and whose
+bandwidth is wider.
+
+======== ===== ====== ====== ======== ======== =========
+Corner   Code  Signal SNDR   HD2      HD3      CPU time
+======== ===== ====== ====== ======== ======== =========
+tt       7     -3.00  82.1   -86.0    -94.7    2.2 h
+ss_cold  1     -3.01  80.4   -84.0    -88.9    2.2 h
+======== ===== ====== ====== ======== ======== =========
+
+Signal in dBFS, SNDR in dB, harmonics in dBc. Both corners clear the target. The first
+circuit gave 53.1 dB at tt (HD3 -55.2 dBc) and 65.4 dB at ss_cold under the same conditions
+(Design review, third round), and the ideal loop model gives 87.7 dB. HD2 carries about 40 %
+of the in-band error power at both corners. A 2048-clock run at tt on the same circuit, at
+code 6 from the trim map before it, gave 77.4 dB (HD2 -81.1 dBc, HD3 -86.9 dBc).
+
+.. image:: sine_tt.png
+
+.. image:: sine_ss_cold.png

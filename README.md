@@ -5,8 +5,8 @@ channel of a power-management chip. It samples at 1.536 MHz with an oversampling
 (24 kHz band) and takes a differential input of 2.4 Vpp or 1.2 Vpp, chosen by the `range_lo`
 pin. Two active-RC integrators feed a 4-bit flash quantizer. The main feedback DAC has 15
 resistive units, and data-weighted averaging (DWA) rotates them so that their mismatch is
-shaped out of band. A 3-bit trim of both integrating capacitors (`rc_trim[2:0]`) takes up the
-kit's RC spread.
+shaped out of band. A 4-bit trim of both integrating capacitors (`rc_trim[3:0]`, about 4.4 %
+a step) takes up the kit's RC spread.
 
 ```
  vinp/vinn -- rin (range_lo) --+-- ota1, C1 trim --+-- R12 --+-- ota2, C2 trim, Rz -- quantizer --+
@@ -17,84 +17,129 @@ kit's RC spread.
                                                         +-- code[3:0]
 ```
 
-Every analog block is a transistor-level xschem schematic on the kit's devices. The DWA
-logic is SystemVerilog, co-simulated in ngspice through d_cosim and Verilator.
+Every analog block is a transistor-level xschem schematic on the kit's devices. The first
+integrator's core (ota1, both input banks and the 15 DAC1 units) is drawn in Magic by
+`layout/integ1.tcl`, and every row of the whole modulator runs on its capacitance extraction.
+The DWA logic is SystemVerilog, co-simulated in ngspice through d_cosim and Verilator.
 
 ## Results
 
-All figures are from schematics (transistors with estimated wire loads), none from the model
-or an extracted layout. They come from the second whole CI run of `signoff run
-signoff/murdel.toml` on this design (the commit before the one that added this table). Where a row holds at several conditions, the worst is
-given with the corner that gave it.
+Every row of the whole modulator runs on the capacitance extraction of the drawn integ1 core
+(ota1, both input banks, the 15 DAC1 units), with the other blocks as schematics. The figures
+below come from one run of `signoff run signoff/murdel.toml -j 7` on this design, made before
+it was committed, with other simulations beside it. Where a row holds at several conditions,
+the worst is given. The last three columns are the crossing corners.
 
-| Row | tt | ss_hot | ss_cold | ff_cold | Limit | Status |
-|---|---|---|---|---|---|---|
-| function_tt, function (`dc`, worst of four) | 0.26 % | 0.99 % | 0.16 % | 4.53 % | at most 1 % | met at tt, missed at ff_cold |
-| power (`dc`, tt) | 363.5 uW | | | | at most 400 uW | met |
-| ota1_ugf (`ota1`) | 17.4 MHz | 14.7 MHz | 15.1 MHz | 21.3 MHz | at least 12 MHz | met |
-| ota1_pm | 88.0 deg | 89.2 deg | 90.1 deg | 86.4 deg | at least 50 deg | met |
-| ota1_cmfb_pm | 74.8 deg | 76.0 deg | 76.7 deg | 73.1 deg | at least 45 deg | met |
-| ota2_pm (`ota2`) | 49.7 deg | 49.2 deg | 56.6 deg | 48.9 deg | at least 45 deg | met |
-| ota2_cmfb_pm | 91.9 deg | 92.3 deg | 77.7 deg | 91.2 deg | at least 45 deg | met |
-| offset_hi (`offset`, 3 sigma of 30 samples) | -5.49 mV | -5.22 mV | -6.26 mV | -5.82 mV | within 5 mV | missed |
-| bias_startup (`startup`, four cases) | 0 us | 0 us | 0.03 us | 0.001 us | at most 20 us | met |
+| Row | tt | ss_hot | ss_cold | ff_cold | ff_hot | ss_fast_rc | ff_slow_rc | Limit | View |
+|---|---|---|---|---|---|---|---|---|---|
+| function, function_crossings: code error (`dc`) | 0.10 % | 0.16 % | 0.10 % | 0.05 % | 0.21 % | 0.16 % | 0.10 % | at most 1 % | extracted |
+| power (`dc`, tt) | 378.0 uW | | | | | | | at most 400 uW | extracted |
+| loop_factor (`dc`, own row) | 0.872 | 0.892 | 0.828 | 0.850 | 0.915 | 0.823 | 0.867 | 0.78 to 0.97 | extracted |
+| ota1_ugf (`ota1`) | 17.3 MHz | 14.2 MHz | 15.9 MHz | 20.3 MHz | 17.8 MHz | no value | 13.0 MHz | at least 12 MHz | extracted |
+| ota1_pm | 76.2 deg | 76.7 deg | 80.3 deg | 73.6 deg | 72.9 deg | no value | 75.2 deg | at least 50 deg | extracted |
+| ota1_cmfb_pm | 57.1 deg | 59.9 deg | 66.5 deg | 53.6 deg | 53.6 deg | no value | 60.9 deg | at least 45 deg | extracted |
+| ota2_pm (`ota2`) | 68.3 deg | 69.4 deg | 71.3 deg | 66.3 deg | 65.5 deg | 65.6 deg | 70.7 deg | at least 45 deg | schematic |
+| ota2_cmfb_pm | 107.0 deg | 106.5 deg | 105.0 deg | 107.4 deg | 107.3 deg | 102.5 deg | 109.4 deg | at least 45 deg | schematic |
+| offset_hi (`offset`, 3 sigma of 30 samples) | 5.3 mV (11 samples) | not run | not run | not run | | | | within 5 mV | extracted |
+| bias_startup (`startup`, four cases) | not run | not run | not run | not run | not run | not run | not run | at most 20 us | schematic |
 
-The rows of the model (SNDR, model agreement) and of the DWA bench, reset test and flow are
-not measured yet. Every miss and every part not built yet stands in `signoff/pending` with its
-reason.
+function runs four conditions (dc_in -0.6 and +0.3 of full scale, both ranges) at the main
+corners, function_crossings one (dc_in -0.6, lo range) at each crossing corner. At ff_cold
+the run was stopped after two of the four conditions. offset_hi misses on the extracted core:
+its first 11 samples at tt spread 1.5 times wider than on the schematic, where the row is met
+at all four corners. The ota1 rows have no value at ss_fast_rc, where the ota1 bench's
+operating point on the extracted core fails gmin and source stepping and the run stops before
+it gives its figures (22.85 MHz and 78.9 deg were printed first). The rows of the model (SNDR, model agreement) and of the DWA
+bench, reset test and flow are not measured yet. Each of them stands in `signoff/pending` with
+its reason.
 
 Other figures of the same run:
 
-| Figure | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| Trim code chosen by the procedure | 2 | 0 | 0 | 3 |
-| ota2 loop unity-gain frequency | 12.7 MHz | 10.1 MHz | 9.3 MHz | 16.6 MHz |
-| ota1 tail VDS margin | 478 mV | 347 mV | 158 mV | 622 mV |
-| ota2 tail VDS margin | 424 mV | 275 mV | 109 mV | 587 mV |
-| Range switch Ron, hi and lo range | 33 to 34 Ohm | 88 to 92 Ohm | 77 to 84 Ohm | 16 Ohm |
-| Bias output current (live operating point) | 5.10 uA | 5.04 uA | 3.35 uA | 5.21 uA |
-| ota1 power, ota2 power | 195, 83 uW | 173, 74 uW | 113, 50 uW | 219, 93 uW |
+| Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | ss_fast_rc | ff_slow_rc |
+|---|---|---|---|---|---|---|---|
+| Trim code chosen, and the code due from the part's R and C | 6, 6 | 1, 1 | 1, 1 | 13, 13 | 13, 13 | 13, 14 | 0, 1 |
+| ota1 DC gain, balanced and at the ends of x1's swing (dB) | 69.9, 70.1 | 68.8, 68.6 | 68.9, no value | 70.6, 71.1 | 63.3, 62.5 | no value | 66.1, 65.6 |
+| ota2 loop unity-gain frequency (MHz) | 14.9 | 12.1 | 11.0 | 19.3 | 19.4 | 19.5 | 11.8 |
+| Whole-modulator power (uW) | 378 | 335 | 237 | 426 | 506 | 356 | 409 |
+| CPU time of one dc condition, trim and run (s) | 935 | 901 | 922 | 2017 | 850 | 916 | 815 |
 
-CPU time on one thread, from the benches' own reports in that run (eight runs in parallel):
-the trim procedure takes 78 to 92 s and the 289-clock dc run 160 to 210 s a condition, or
-640 to 700 s at ff_cold, where the loop oscillates. An offset sample takes 3 to 9 s, and the
-ota1, ota2 and startup decks take under 10 s each. The whole CI run took 1101 s of wall
-time on 8 cores.
+The `signoff run signoff/integ1.toml` run of the drawn core passed DRC (Magic and the kit's
+KLayout deck), LVS and its planted layout fault, and gave the same ota1 figures, with the same
+failure at ss_fast_rc. The core measures 2.49e5 um2.
+
+Measured outside CI, each in its note in `doc/`:
+
+| Figure | Result | Run |
+|---|---|---|
+| SNDR at -3 dBFS, hi range, 8192 clocks | 82.1 dB at tt, 80.4 dB at ss_cold | `make sine N=8192 SCHEMATIC=1`, previous ota1 (Tone runs on transistors) |
+| DC transfer, -0.9 to +0.9 of full scale, both ranges | worst 0.42 % (ff_hot, lo range) | `make transfer SCHEMATIC=1` at tt, ss_hot, ff_hot, ss_fast_rc, previous ota1 (DC transfer) |
+| offset_hi on the schematic, 30 samples | 3.4 to 3.7 mV | `make mc SCHEMATIC=1` (Input offset of ota1) |
+| Crossing runs of each block's shortest bench | all blocks work, every row met | Crossing corners |
+
+The offset, start-up and fault items of that run were not reached before it was stopped; CI runs
+them all.
+
 
 ## Set-up
 
-The project needs the tools on PATH that `.ci/run` checks (ngspice, xschem, Verilator, g++),
-the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of
-the specification. Only a last line of SIGNOFF PASS from `signoff run signoff/murdel.toml`
+The project needs the tools on PATH that `.ci/run` checks (ngspice, xschem, Verilator, g++,
+Magic, netgen), the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command that
+judges every row of the specification. Only a last line of SIGNOFF PASS from `signoff run`
 means signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
+Every make target builds what it needs first: the Python environment in `build/venv` from
+`requirements.txt`, the netlists, the DWA co-simulation library and the drawn core. On a fresh
+clone the whole set-up is
+
 ```
-python3 -m venv build/venv && build/venv/bin/pip install -r requirements.txt
-. build/venv/bin/activate && make netlist cosim
+make test
+make typ
 ```
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make typ` | Trim procedure, then the whole modulator on transistors at tt with the DWA co-simulated, for DC inputs of -0.6 and +0.3 of full scale in both ranges. Prints the mean code, the code error and the power. |
+| `make typ` | Trim procedure, then the whole modulator on transistors at tt with the DWA co-simulated, for DC inputs of -0.6 and +0.3 of full scale in both ranges. Prints the trim code, the mean code, the code error, the loop factor, x1's and x2's peaks and the power. |
 | `make corners RANGE=lo` | The same at every corner for one range (`RANGE=hi` or `lo`). |
-| `make mc` | The offset bench: 30 fixed-seed mismatch samples of ota1, the input resistors and the DAC units at every corner. |
-| `make test` | The pytest suite: the DWA library against its reference, and the measurements (code error, power, trim procedure, offset, start-up time). |
-| `make layout`, `make model`, `make datasheet` | Stop with a message, because the integ1 layout, the model and the datasheet are not built yet. |
+| `make transfer` | The whole modulator at DC inputs from -0.9 to +0.9 of full scale in steps of 0.1, both ranges, at `TRANSFER_CORNERS` (default tt, ss_hot, ff_hot). |
+| `make sine N=8192 CORNER=ss_cold` | A -3 dBFS tone at 5.4375 kHz (`AMP=` in dBFS, `RANGE=lo`), printing SNDR, HD2 and HD3 and writing the spectrum as a PNG. N=2048 is a quick look. |
+| `make mc` | The fixed-seed mismatch benches: offset (30 samples), the 15 DAC1 unit currents and the input banks' mismatch, at every corner. |
+| `make trim-map` | Characterises the trim procedure's phase map on the transistor modulator and rewrites `model/trim_map.csv`. |
+| `make layout` | Draws the integ1 core and runs `signoff run signoff/integ1.toml`: DRC, LVS, extraction and the ota1 bench on the extracted core at all seven corners. |
+| `make test` | The pytest suite: the DWA library against its reference, the measurements, the trim procedure and the spectrum. |
+| `make model`, `make datasheet` | Stop with a message, because the model and the datasheet are not built yet. |
 
-CI runs `bash .ci/run`. It builds the netlists and the DWA library, runs `make test`, then
-`signoff run signoff/murdel.toml` whole, and prints `signoff/pending`.
+The benches run on the extracted core. `SCHEMATIC=1` runs `typ`, `corners`, `transfer`, `sine`
+and `mc` on its schematic instead, in about a third of the time.
+
+CI runs `bash .ci/run`. It builds the netlists, the DWA library and the drawn core, runs
+`make test`, then `signoff run signoff/integ1.toml` and `signoff run signoff/murdel.toml`
+whole, and prints `signoff/pending`.
 
 ## Trim procedure
 
-The RC trim is set from the pins alone. With the high range selected and `rc_trim` at 7, a
-square wave of 0.4 of full scale is applied at the input, stepping 20 ns after a rising clock
-edge every 4 clocks. The mean jump of the output code over 24 steps falls as the loop slows, so
-the loop model turns it into the part's RC spread, and the smallest code that keeps the loop at
-or above 0.85 of the prototype's time constants is chosen. The procedure runs once per part
-at 27 C and 1.8 V, and the code is held over supply and temperature. The dc bench runs it at
-each process corner under those conditions and prints the code it chose.
+The RC trim is set from the pins alone, once per part at 27 C and 1.8 V, and the code is held
+over supply and temperature. With the high range selected and `rc_trim` at 12, two stepped
+sines of 0.2 of full scale each (periods of 8 and 12 clocks) are applied at the input, so the
+codes stay within the quantizer's and the op-amps' linear range. The phase of the output codes
+against each tone over 48 clocks gives the loop's speed through a map characterised on the
+transistor modulator (`model/trim_map.csv`, written by `make trim-map`). The code that puts
+the loop factor at 27 C nearest 0.8625 is chosen, the middle of the allowed 0.78 to 0.97 once
+the resistor's drift to -40 C and 105 C is taken out. The dc bench runs the procedure in every
+condition and prints the chosen code, the code that the part's own R and C call for, and the
+loop factor.
+
+## Layout
+
+![integ1 core](doc/integ1_layout.png)
+
+The core measures 603.5 by 416.9 um. The 450 Ru1 segments and the six Rin segments sit in one
+row of res_high_po_0p69 with two shorted dummies at each end. Block b of the array holds
+segment b of every leg, with a unit's slot shifted by 7 b (mod 15), so every unit has the
+array's centre as its centroid. ota1's pairs are interdigitated with dummies in guard rings
+under the array, and the virtual-ground wires run on their own tracks with no select line
+crossing them.
 
 ## Files
 
@@ -102,9 +147,10 @@ each process corner under those conditions and prints the code it chose.
 |---|---|
 | `xschem/` | Leaf schematics: ota1, ota2, rin, dac1_unit, dac2_unit, ctrim, comparator, ladder, clkbuf, bias |
 | `spice/` | Levels above: integ1, integ2, quantizer, murdel |
+| `layout/` | `integ1.tcl`, the Magic script of the drawn core |
 | `rtl/` | `dwa.sv` and its d_cosim wrapper `dwa_cosim.sv` |
-| `benches/` | ngspice decks (ota1, ota2, startup, quantizer) and command benches (dc, offset) |
-| `model/` | Loop model, trim procedure and DWA reference in Python |
-| `signoff/` | `murdel.toml`, the locked limits and `pending` |
+| `benches/` | ngspice decks (ota1, ota2, startup, quantizer, match) and command benches (dc, offset, transfer, sine) |
+| `model/` | Loop model, trim procedure and its map, DWA reference in Python |
+| `signoff/` | `murdel.toml`, `integ1.toml`, the locked limits and `pending` |
 | `tests/` | pytest suite and the planted fault patches |
-| `doc/` | Design review table and design failures |
+| `doc/` | Design review, failures, offset table, crossing runs, DC transfer, tone runs, layout picture |
