@@ -232,9 +232,13 @@ ff_slow_rc and the row function_crossings came from this round. No limit was eas
    * - R3-10
      - medium
      - CI would grow to 34 to 37 minutes with the crossing rows, the model and the layout.
-     - The trim takes 46 to 59 s of CPU instead of 80 to 90 s, and one extracted dc run was
-       timed before the crossings were added.
-     - The CI wall time in the README.
+     - The trim takes 46 to 59 s of CPU on the schematic instead of 80 to 90 s. The first
+       extracted dc run did not finish in 20 minutes, so the dc, offset, transfer and sine
+       benches select KLU (Design failures, "The extracted core slowed the dc bench past its
+       time-out"), and the drawn core's own sign-off runs beside the modulator's. An extracted
+       dc condition still takes about 15 CPU-minutes, and 34 at ff_cold.
+     - The CI wall time in the README; still over 30 minutes, so it stands in
+       ``signoff/pending``.
    * - R3-11
      - high
      - On transistors the modulator sat 25 to 35 dB under its ideal loop (53.1 dB at tt).
