@@ -27,7 +27,7 @@ The DWA logic is SystemVerilog, co-simulated in ngspice through d_cosim and Veri
 Every row of the whole modulator runs on the capacitance extraction of the drawn integ1 core
 (ota1, both input banks, the 15 DAC1 units), with the other blocks as schematics. The figures
 below come from the CI run (`bash .ci/run` in a fresh clone, 5680 s of wall time on 8 cores)
-of the commit that added this table's first version; only this table changed after it. Where a row holds at several conditions,
+of commit b6185b7. After it only the documents and signoff/pending changed (the offset row, which the run met, was removed). Where a row holds at several conditions,
 the worst is given. The last three columns are the crossing corners.
 
 | Row | tt | ss_hot | ss_cold | ff_cold | ff_hot | ss_fast_rc | ff_slow_rc | Limit | View |
