@@ -71,6 +71,7 @@ $(error SCHEMATIC must be 1 or unset, not '$(SCHEMATIC)')
 endif
 VIEW := $(if $(SCHEMATIC),--schematic,)
 CORE := $(if $(SCHEMATIC),,build/layout/integ1.mag)
+RUN_SUFFIX := $(if $(SCHEMATIC),_schematic,)
 
 typ: netlist cosim $(CORE) $(VENV)/installed
 	signoff sim $(CONFIG) dc --corner tt $(VIEW)
@@ -85,14 +86,14 @@ AMP ?= -3
 CORNER ?= tt
 sine: netlist cosim $(CORE) $(VENV)/installed
 	signoff sim $(CONFIG) sine --corner $(CORNER) --at range_lo=$(RANGE_LO) --at clocks=$(N) --at amp=$(AMP) \
-		$(VIEW) -j 1 --out build/sine/$(CORNER)_$(RANGE)_$(N)$(if $(SCHEMATIC),_schematic,)
+		$(VIEW) -j 1 --out build/sine/$(CORNER)_$(RANGE)_$(N)$(RUN_SUFFIX)
 
 # DC TRANSFER
 # -0.9 to +0.9 of full scale in steps of 0.1, both ranges, about 40 CPU-minutes a run.
 TRANSFER_CORNERS ?= tt,ss_hot,ff_hot
 transfer: netlist cosim $(CORE) $(VENV)/installed
 	signoff sim $(CONFIG) transfer --corner $(TRANSFER_CORNERS) --at range_lo=0,1 $(VIEW) \
-		--out build/transfer$(if $(SCHEMATIC),_schematic,)
+		--out build/transfer$(RUN_SUFFIX)
 
 # TRIM MAP
 # The map comes from transistor runs, so it is rerun after any change to the loop.
