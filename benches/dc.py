@@ -12,7 +12,7 @@ from benches import cosim, measure, ngspice, sources  # noqa: E402
 from model import loop, trim  # noqa: E402
 
 PERIOD = loop.PERIOD
-SETTLE_CLOCKS = 32
+SETTLE_CLOCKS = 16
 MEASURED_CLOCKS = 256
 MAX_STEP = 50e-9
 EDGE = 1e-9                 # clock and input edges at the pins
@@ -168,10 +168,19 @@ def trim_deck(header, netlist, vrefp, vrefn, vcm, code, output):
     """Deck of the trim procedure at rc_trim = code, and its number of clocks."""
     levels = [trim.input_level(clock) for clock in range(trim.counted() + 1)]
     text = deck(header, netlist, TRIM_VDD, vrefp, vrefn, vcm, levels, 0, code, output)
-    # Start both integrators at vcm. The operating point has no DC feedback around them and
-    # would put them at a rail, which costs about ten clocks of recovery.
+    return start_at_common_mode(text, vcm), len(levels)
+
+
+def start_at_common_mode(text, vcm):
+    """Start both integrators at vcm.
+
+    The operating point has no DC feedback around them and would put them at a rail, which
+    costs about ten clocks of recovery.
+    """
     start = ".ic " + " ".join(f"v(xdut.{node})={vcm}" for node in ("x1p", "x1n", "x2p", "x2n"))
-    return text.replace("\n.control\n", f"\n{start}\n\n.control\n", 1), len(levels)
+    if text.count("\n.control\n") != 1:
+        raise BenchError("the deck has no single .control line to start the integrators before")
+    return text.replace("\n.control\n", f"\n{start}\n\n.control\n")
 
 
 def trim_run(header, netlist, vrefp, vrefn, vcm, code, name="trim"):
@@ -245,7 +254,7 @@ def main():
     levels = [env["dc_in"]] * clocks
     text = deck(env["header"], env["netlist"], env["vdd"], env["vrefp"], env["vrefn"], env["vcm"], levels,
                 env["range_lo"], code, "dc.txt")
-    data, counts, seconds = simulate("dc", text, env["vdd"], clocks)
+    data, counts, seconds = simulate("dc", start_at_common_mode(text, env["vcm"]), env["vdd"], clocks)
     measured = counts[SETTLE_CLOCKS:SETTLE_CLOCKS + MEASURED_CLOCKS]
     if len(measured) != MEASURED_CLOCKS:
         raise BenchError(f"only {len(measured)} measured clocks")

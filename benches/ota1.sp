@@ -71,9 +71,12 @@ xc1n6 vgn outp trim0 trim1 trim2 trim3 0 ctrim
 * second DAC's current through R12 sets them in the modulator. The virtual grounds then sit
 * where the input resistors and the DAC hold them, and R12 is the outputs' only DC load. The
 * filter (1 Ohm into 1 MF) leaves every loop in the sweeps to the op-amp. Its resistor is kept
-* small because gmin stepping loads every node and would open a high-impedance filter.
+* small because gmin stepping loads every node and would open a high-impedance filter. At a
+* gain of 1000 the operating point of the extracted core at ss_fast_rc failed every stepping
+* method; at 100, with the op-amp's own gain inside it, the servo's DC loop gain is still about
+* 10^5.
 vtarget target 0 0
-bservo servo 0 v = 1e3*(v(target) - v(outp) + v(outn))
+bservo servo 0 v = 1e2*(v(target) - v(outp) + v(outn))
 rservo servo servo_dc 1
 cservo servo_dc 0 1meg
 
@@ -110,6 +113,17 @@ chold1 xint.xota.vc1 0 1e-18
 chold2 xint.xota.vc2 0 1e-18
 
 * The default sparse solver stays: with KLU the servo latched ota1 off at ss_cold.
+
+* STARTING GUESS
+* Every analysis solves the operating point again, and on the extracted core each took up to
+* a minute of gmin and source stepping. These node sets lie near the balanced point at ss_cold.
+* With them a whole run of the extracted core took about 30 s at ss_cold and ss_fast_rc, and
+* its figures matched those without them.
+.nodeset v(servo_dc)=-0.08 v(outp)=0.71 v(outn)=0.71 v(op)=0.71 v(on)=0.71 v(vgp)=0.70 v(vgn)=0.70
+.nodeset v(xint.xota.xp)=0.70 v(xint.xota.xn)=0.70 v(xint.xota.cp)=0.33 v(xint.xota.cn)=0.33
+.nodeset v(xint.xota.fp)=0.15 v(xint.xota.fn)=0.15 v(xint.xota.vc1)=0.46 v(xint.xota.vc2)=0.70
+.nodeset v(xint.xota.dc1)=0.72 v(xint.xota.dc2)=0.69 v(xint.xota.vbn)=0.92
+.nodeset v(x2p)=0.70 v(x2n)=0.70 v(xint2.vg2p)=0.70 v(xint2.vg2n)=0.70
 
 .control
 set num_threads=1
@@ -201,22 +215,24 @@ end
 print cmfb_pm_deg
 
 * DC GAIN
-* The op-amp's own differential DC gain, d(vout)/d(vin) at its pins, taken from two transfer
-* functions of the servo's set point at the operating point. It is read with the outputs
-* balanced and at both ends of x1's swing (0.66 V differential, each side 0.37 to 1.03 V).
-tf v(outp,outn) vtarget
-set to_out = "$&transfer_function"
-tf v(vgp,vgn) vtarget
-let dc_gain_db = db($to_out/transfer_function)
+* The op-amp's own differential DC gain, d(vout)/d(vin) at its pins, driven from the servo's
+* set point. An AC analysis at 1 nHz stands in for the transfer-function analysis, which
+* crashed once the node sets were in. At that frequency the servo's filter and C1 are open and
+* the inductors shorted, and it read the transfer function's gain to 1e-7 dB on the schematic.
+* The gain is read with the outputs balanced and at both ends of x1's swing (0.66 V
+* differential, each side 0.37 to 1.03 V).
+alter chold1 1e-18
+alter ixp acmag=0
+alter ixn acmag=0
+alter vtarget acmag=1
+ac lin 1 1e-9 1e-9
+let dc_gain_db = mean(db(abs((v(outp) - v(outn))/(v(vgp) - v(vgn)))))
 print dc_gain_db
 set gain_swing = 1000
 foreach shift -0.66 0.66
   alter vtarget dc=$shift
-  op
-  tf v(outp,outn) vtarget
-  set to_out = "$&transfer_function"
-  tf v(vgp,vgn) vtarget
-  let gain_end_db = db($to_out/transfer_function)
+  ac lin 1 1e-9 1e-9
+  let gain_end_db = mean(db(abs((v(outp) - v(outn))/(v(vgp) - v(vgn)))))
   print gain_end_db
   if gain_end_db < $gain_swing
     set gain_swing = "$&gain_end_db"

@@ -50,8 +50,11 @@ let i_live2 = i(vml2)
 let ramp_end = v(ramp_len)
 wrdata live.txt i_live1 i_live2 ramp_end
 
+* The step may grow to 2.2 us over the long ramp. Error control still shortens it wherever the
+* bias moves, and the ramp's end is a breakpoint.
 let stop = v(ramp_len) + 100u
-tran 0.1u $&stop 0 0.2u uic
+let tmax = 0.2u + v(ramp_len)/500
+tran 0.1u $&stop 0 $&tmax uic
 let ib1 = i(vm1)
 let ib2 = i(vm2)
 wrdata startup.txt ib1 ib2 v(vdd)

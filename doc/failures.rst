@@ -336,3 +336,49 @@ ota1 alike. At ss_fast_rc only the later analyses, which solve the operating poi
 it. The sparse solver finds the balanced point, so the ota1 deck keeps it. Node sets on the
 servo and the virtual grounds found the balanced point under KLU but crashed the transfer-
 function analysis.
+
+The ota1 bench lost its operating point extracted at ss_fast_rc
+---------------------------------------------------------------
+
+On the extracted core at ss_fast_rc the first operating point converged only by source
+stepping, and every later analysis, which solves it again, failed gmin and source stepping.
+ngspice then fell back to a transient operating point, which left ota1 in another state, and
+the DC gain analysis divided by a transfer function of -1e-13 ("argument out of range for db").
+The schematic needs true gmin stepping at the same corner. The bench servo had a gain of 1000,
+so with ota1's 70 dB inside it the DC loop gain was about 10^6. At a gain of 100 every analysis
+converges by source stepping, and the run gives 22.56 MHz, 76.8 deg, a CMFB margin of 53.4 deg
+and a DC gain of 69.5 dB. Raising ngspice's iteration and stepping limits alone, or with the
+lower gain, ended in the transient fallback, and removing the quantizer load did not cure it.
+Each of the run's 15 operating points still took up to a minute of stepping, so the deck now
+sets node sets near the balanced point. A whole run then takes about 30 s at ss_cold and
+ss_fast_rc instead of 13 to 14 minutes. ngspice's transfer-function analysis crashes with node
+sets (signal 11), so the DC gain now comes from an AC analysis at 1 nHz driven from the servo's
+set point. On the schematic it gave the transfer function's figure to 1e-7 dB, and on the
+extracted core at ss_cold, tt, ff_cold and ss_fast_rc the same figures as before to 0.05 dB.
+
+The ff_cold dc runs take twice the CPU of the other corners
+-----------------------------------------------------------
+
+An ff_cold dc condition took about 2,200 s of CPU against 800 to 980 s at the other corners,
+and it sets CI's wall time. Forty clocks of the dc deck with ``rusage all`` gave these counts.
+
+=================================== ========== =========== ========
+Run (40 clocks)                     Iterations Time points CPU (s)
+=================================== ========== =========== ========
+ff_cold, extracted                  62,080     6,046       231
+ff_cold, schematic                  60,459     5,815       81
+ff, 1.98 V, 27 C, schematic         21,508     3,973       30
+tt, extracted                       21,166     4,174       93
+tt, schematic                       21,611     4,130       34
+=================================== ========== =========== ========
+
+So the cold fast part needs about ten Newton iterations a time point instead of five, with
+or without the extraction. Gear integration (58,902), ``itl4=30`` (60,459), ``reltol=2e-3``
+(66,436) and the sparse solver (61,070) left it there. The extra points gather 7 to 10 ns
+after the rising clock edge. The quantizer alone shows it. With a 2 mV a clock ramp over
+40 clocks it took 43,188 iterations at ff_cold against 17,731 at 27 C. A 1 Ohm link from the
+pin's 1 ns clock edge in place of the clock buffer brought it to 18,568, and a 200 ps strobe
+from a source to 22,715. The buffer driven by a 100 ps pin edge took 28,305. Resizing the
+buffer's first or last stage changed nothing (43,548 to 45,302). The clock buffer's inverter
+chain switching on a 1 ns pin edge is what costs the extra iterations. It works, and the pin's
+edge is the bench's real source, so neither is changed yet.

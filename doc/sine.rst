@@ -15,23 +15,27 @@ The record was made with
    make sine N=8192 CORNER=tt SCHEMATIC=1
    make sine N=8192 CORNER=ss_cold SCHEMATIC=1
 
-which run ``signoff sim signoff/murdel.toml sine`` on the core's schematic. The runs used the
-ota1 of the previous sizes (200/4 input pair, 61 uA feedforward tail) and the trim map made
-for it. They have not been repeated with the final ota1, whose DC gain is the same and whose
-bandwidth is wider.
+which run ``signoff sim signoff/murdel.toml sine`` on the core's schematic with the final ota1
+(150/4 input pair, 71 uA feedforward tail) and the trim map made for it.
 
 ======== ===== ====== ====== ======== ======== =========
 Corner   Code  Signal SNDR   HD2      HD3      CPU time
 ======== ===== ====== ====== ======== ======== =========
-tt       7     -3.00  82.1   -86.0    -94.7    2.2 h
-ss_cold  1     -3.01  80.4   -84.0    -88.9    2.2 h
+tt       6     -3.00  81.95  -86.3    -91.6    1.6 h
+ss_cold  0     -3.01  78.14  -82.2    -86.8    1.5 h
 ======== ===== ====== ====== ======== ======== =========
 
-Signal in dBFS, SNDR in dB, harmonics in dBc. Both corners clear the target. The first
-circuit gave 53.1 dB at tt (HD3 -55.2 dBc) and 65.4 dB at ss_cold under the same conditions
-(Design review, third round), and the ideal loop model gives 87.7 dB. HD2 carries about 40 %
-of the in-band error power at both corners. A 2048-clock run at tt on the same circuit, at
-code 6 from the trim map before it, gave 77.4 dB (HD2 -81.1 dBc, HD3 -86.9 dBc).
+Signal in dBFS, SNDR in dB, harmonics in dBc. Both corners clear the target, ss_cold by
+0.14 dB. The procedure chose code 0 at ss_cold on the schematic, where the extracted core's
+dc runs chose code 1, the code due from the part's R and C. The first circuit gave 53.1 dB at
+tt (HD3 -55.2 dBc) and 65.4 dB at ss_cold under the same conditions (Design review, third
+round), and the ideal loop model gives 87.7 dB. HD2 carries about 40 % of the in-band error
+power at both corners.
+
+The same runs with the previous ota1 (200/4 input pair, 61 uA feedforward tail) and its trim
+map gave 82.1 dB at tt (code 7, HD2 -86.0 dBc, HD3 -94.7 dBc) and 80.4 dB at ss_cold (code 1,
+HD2 -84.0 dBc, HD3 -88.9 dBc). A 2048-clock run at tt on that circuit, at code 6 from the trim
+map before it, gave 77.4 dB (HD2 -81.1 dBc, HD3 -86.9 dBc).
 
 .. image:: sine_tt.png
 

@@ -69,7 +69,7 @@ Measured outside CI, each in its note in `doc/`:
 
 | Figure | Result | Run |
 |---|---|---|
-| SNDR at -3 dBFS, hi range, 8192 clocks | 82.1 dB at tt, 80.4 dB at ss_cold | `make sine N=8192 SCHEMATIC=1`, previous ota1 (Tone runs on transistors) |
+| SNDR at -3 dBFS, hi range, 8192 clocks | 81.95 dB at tt (code 6), 78.14 dB at ss_cold (code 0) | `make sine N=8192 SCHEMATIC=1`, final ota1 (Tone runs on transistors) |
 | DC transfer, -0.9 to +0.9 of full scale, both ranges | worst 0.42 % (ff_hot, lo range) | `make transfer SCHEMATIC=1` at tt, ss_hot, ff_hot, ss_fast_rc, previous ota1 (DC transfer) |
 | offset_hi on the schematic, 30 samples | 3.4 to 3.7 mV | `make mc SCHEMATIC=1` (Input offset of ota1) |
 | Crossing runs of each block's shortest bench | all blocks work, every row met | Crossing corners |
