@@ -236,14 +236,14 @@ ff_slow_rc and the row function_crossings came from this round. No limit was eas
        extracted dc run did not finish in 20 minutes, so the dc, offset, transfer and sine
        benches select KLU (Design failures, "The extracted core slowed the dc bench past its
        time-out"), and the drawn core's own sign-off runs beside the modulator's. An extracted
-       dc condition still takes about 15 CPU-minutes, and about 40 at ff_cold, where the
+       dc condition still takes 11 to 20 CPU-minutes, and up to 34 at ff_cold, where the
        clock buffer doubles the Newton iterations (Design failures, "The ff_cold dc runs take
        twice the CPU of the other corners"). The dc runs start both integrators at vcm and
        settle for 16 clocks instead of 32, the start-up bench lets its step grow over the
        1 ms ramp, and the ota1 bench's operating point no longer falls back to a transient
        solve.
-     - The CI wall time in the README; still over 30 minutes, so it stands in
-       ``signoff/pending``.
+     - The CI wall time in the README (3950 s, down from 5680 s); still over 30 minutes, so it
+       stands in ``signoff/pending``.
    * - R3-11
      - high
      - On transistors the modulator sat 25 to 35 dB under its ideal loop (53.1 dB at tt).

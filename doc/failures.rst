@@ -380,5 +380,7 @@ after the rising clock edge. The quantizer alone shows it. With a 2 mV a clock r
 pin's 1 ns clock edge in place of the clock buffer brought it to 18,568, and a 200 ps strobe
 from a source to 22,715. The buffer driven by a 100 ps pin edge took 28,305. Resizing the
 buffer's first or last stage changed nothing (43,548 to 45,302). The clock buffer's inverter
-chain switching on a 1 ns pin edge is what costs the extra iterations. It works, and the pin's
-edge is the bench's real source, so neither is changed yet.
+chain switching on a 1 ns pin edge is what costs the extra iterations. With a 200 ps pin edge
+the 40 clocks of the whole ff_cold schematic deck took 40,423 iterations on 5,136 time points.
+The buffer works with either edge, and neither the buffer nor the benches' 1 ns pin edge is
+changed yet.

@@ -26,44 +26,42 @@ The DWA logic is SystemVerilog, co-simulated in ngspice through d_cosim and Veri
 
 Every row of the whole modulator runs on the capacitance extraction of the drawn integ1 core
 (ota1, both input banks, the 15 DAC1 units), with the other blocks as schematics. The figures
-below come from the CI run (`bash .ci/run` in a fresh clone, 5680 s of wall time on 8 cores)
-of commit b6185b7. After it only the documents and signoff/pending changed (the offset row, which the run met, was removed). Where a row holds at several conditions,
-the worst is given. The last three columns are the crossing corners.
+below come from the CI run (`bash .ci/run` in a fresh clone, 3950 s of wall time on 8 cores)
+of commit 88daef6. Where a row holds at several conditions, the worst is given. The last three
+columns are the crossing corners.
 
 | Row | tt | ss_hot | ss_cold | ff_cold | ff_hot | ss_fast_rc | ff_slow_rc | Limit | View |
 |---|---|---|---|---|---|---|---|---|---|
-| function, function_crossings: code error (`dc`) | 0.10 % | 0.16 % | 0.10 % | 0.05 % | 0.21 % | 0.16 % | 0.10 % | at most 1 % | extracted |
-| power (`dc`, tt) | 378.0 uW | | | | | | | at most 400 uW | extracted |
+| function, function_crossings: code error (`dc`) | 0.05 % | 0.16 % | 0.10 % | 0.16 % | 0.16 % | 0.10 % | 0.05 % | at most 1 % | extracted |
+| power (`dc`, tt) | 378.1 uW | | | | | | | at most 400 uW | extracted |
 | loop_factor (`dc`, own row) | 0.872 | 0.892 | 0.828 | 0.850 | 0.915 | 0.823 | 0.867 | 0.78 to 0.97 | extracted |
-| ota1_ugf (`ota1`) | 17.3 MHz | 14.2 MHz | 15.9 MHz | 20.3 MHz | 17.8 MHz | no value | 13.0 MHz | at least 12 MHz | extracted |
-| ota1_pm | 76.2 deg | 76.7 deg | 80.3 deg | 73.6 deg | 72.9 deg | no value | 75.2 deg | at least 50 deg | extracted |
-| ota1_cmfb_pm | 57.1 deg | 59.9 deg | 66.5 deg | 53.6 deg | 53.6 deg | no value | 60.9 deg | at least 45 deg | extracted |
+| ota1_ugf (`ota1`) | 17.3 MHz | 14.2 MHz | 15.9 MHz | 20.3 MHz | 17.8 MHz | 22.6 MHz | 13.0 MHz | at least 12 MHz | extracted |
+| ota1_pm | 76.2 deg | 76.7 deg | 80.3 deg | 73.6 deg | 72.9 deg | 76.8 deg | 75.2 deg | at least 50 deg | extracted |
+| ota1_cmfb_pm | 57.1 deg | 59.9 deg | 66.5 deg | 53.6 deg | 53.6 deg | 53.4 deg | 60.9 deg | at least 45 deg | extracted |
 | ota2_pm (`ota2`) | 68.3 deg | 69.4 deg | 71.3 deg | 66.3 deg | 65.5 deg | 65.6 deg | 70.7 deg | at least 45 deg | schematic |
 | ota2_cmfb_pm | 107.0 deg | 106.5 deg | 105.0 deg | 107.4 deg | 107.3 deg | 102.5 deg | 109.4 deg | at least 45 deg | schematic |
 | offset_hi (`offset`, 3 sigma of 30 samples) | within 4.03 mV at every corner (worst -4.03 mV at ss_cold, +3.96 mV upper) | | | | | | | within 5 mV | extracted |
 | bias_startup (`startup`, four cases) | 0 to 0.114 us over all seven corners (worst at ss_fast_rc) | | | | | | | at most 20 us | schematic |
 
 function runs four conditions (dc_in -0.6 and +0.3 of full scale, both ranges) at the main
-corners, function_crossings one (dc_in -0.6, lo range) at each crossing corner. At ff_cold
-all four conditions read within 0.05 %. The ota1 rows have no value at ss_fast_rc, where the ota1 bench's
-operating point on the extracted core fails gmin and source stepping and the run stops before
-it gives its figures (22.85 MHz and 78.9 deg were printed first). The rows of the model (SNDR, model agreement) and of the DWA
-bench, reset test and flow are not measured yet. Each of them stands in `signoff/pending` with
-its reason.
+corners, function_crossings one (dc_in -0.6, lo range) at each crossing corner. Every
+transistor row is met at every corner. The rows of the model (SNDR, model agreement) and of
+the DWA bench, reset test and flow are not measured yet. Each of them stands in
+`signoff/pending` with its reason.
 
 Other figures of the same run:
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | ss_fast_rc | ff_slow_rc |
 |---|---|---|---|---|---|---|---|
 | Trim code chosen, and the code due from the part's R and C | 6, 6 | 1, 1 | 1, 1 | 13, 13 | 13, 13 | 13, 14 | 0, 1 |
-| ota1 DC gain, balanced and at the ends of x1's swing (dB) | 69.9, 70.1 | 68.8, 68.6 | 68.9, 69.6 | 70.6, 71.1 | 63.3, 62.5 | no value, 70.6 | 66.1, 65.6 |
+| ota1 DC gain, balanced and at the ends of x1's swing (dB) | 69.9, 70.1 | 68.8, 68.6 | 68.9, 69.6 | 70.6, 71.1 | 63.3, 62.5 | 69.5, 70.6 | 66.1, 65.6 |
 | ota2 loop unity-gain frequency (MHz) | 14.9 | 12.1 | 11.0 | 19.3 | 19.4 | 19.5 | 11.8 |
-| Whole-modulator power (uW) | 378 | 335 | 237 | 428 | 506 | 356 | 409 |
-| CPU time of one dc condition, trim and run (s) | 1094 | 1059 | 1216 | 2534 | 934 | 1080 | 952 |
+| Whole-modulator power (uW) | 378 | 335 | 237 | 427 | 506 | 356 | 410 |
+| CPU time of one dc condition, trim and run, worst (s) | 1035 | 1061 | 1177 | 2058 | 637 | 773 | 713 |
 
-The `signoff run signoff/integ1.toml` run of the drawn core passed DRC (Magic and the kit's
-KLayout deck), LVS and its planted layout fault, and gave the same ota1 figures, with the same
-failure at ss_fast_rc. The core measures 2.49e5 um2.
+The `signoff run signoff/integ1.toml` run of the drawn core ended SIGNOFF PASS: DRC (Magic and
+the kit's KLayout deck), LVS, extraction, the ota1 bench at all seven corners (12.97 MHz worst,
+at ff_slow_rc) and its planted layout fault. The core measures 2.49e5 um2.
 
 Measured outside CI, each in its note in `doc/`:
 
@@ -74,7 +72,7 @@ Measured outside CI, each in its note in `doc/`:
 | offset_hi on the schematic, 30 samples | 3.4 to 3.7 mV | `make mc SCHEMATIC=1` (Input offset of ota1) |
 | Crossing runs of each block's shortest bench | all blocks work, every row met | Crossing corners |
 
-Both planted faults were caught in that run. CI took 5680 s, over the 30 minutes we aim at, so
+Both planted faults were caught in that run. CI took 3950 s, over the 30 minutes we aim at, so
 that miss stands in `signoff/pending` (ci_time).
 
 
