@@ -22,7 +22,7 @@ else
 $(error RANGE must be hi or lo, not '$(RANGE)')
 endif
 
-.PHONY: all netlist cosim typ corners sine transfer trim-map mc test layout model datasheet clean
+.PHONY: all netlist cosim typ corners sine transfer trim-map mc test layout model check-model dwa flow datasheet clean
 
 all: netlist cosim
 
@@ -120,11 +120,31 @@ build/layout/integ1.mag: layout/integ1.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/integ1.tcl < /dev/null > magic.log 2>&1
 	@grep -q '^integ1 ' build/layout/magic.log || { tail -20 build/layout/magic.log >&2; echo "error: Magic did not finish integ1" >&2; rm -f $@; exit 1; }
 
-model:
-	@echo "make model: the error-and-noise model is not built yet (listed in signoff/pending)" >&2; exit 2
+# ERROR-AND-NOISE MODEL
+# The bench characterises the blocks at the corner, runs the trim procedure on the model's own
+# loop and prints the tone figures of both ranges. CODE= fixes the trim code, NOISE=0 leaves
+# the input-referred noise out, as in a transistor run.
+CODE ?=
+NOISE ?= 1
+model: netlist $(CORE) $(VENV)/installed
+	$(PYTHON) benches/model_report.py --range '$(RANGE)' --amp '$(AMP)' --corner '$(CORNER)' \
+		--code '$(CODE)' --noise '$(NOISE)' $(VIEW)
+
+# The planted Rz fault's own test: the model at tt on the schematic core must reach row
+# sndr_hi's 78 dB.
+check-model: netlist $(VENV)/installed
+	$(PYTHON) benches/model_report.py --range hi --corner tt --noise 0 --schematic --at-least 78
+
+# DWA LOGIC
+dwa: $(VENV)/installed
+	signoff sim $(CONFIG) dwa_tb dwa_reset -j 1 --out build/dwa
+
+# DWA THROUGH THE STOCK FLOW
+flow:
+	bash flow/dwa.sh
 
 datasheet:
 	@echo "make datasheet: the datasheet is not built yet (listed in signoff/pending)" >&2; exit 2
 
 clean:
-	rm -rf build/xschem build/cosim build/signoff build/work build/layout build/extracted
+	rm -rf build/xschem build/cosim build/signoff build/work build/layout build/extracted build/model build/dwa build/flow

@@ -8,8 +8,8 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import cosim, measure, ngspice, sources  # noqa: E402
-from model import loop, trim  # noqa: E402
+from benches import characterise, cosim, measure, ngspice, sources  # noqa: E402
+from model import loop, modulator, trim  # noqa: E402
 
 PERIOD = loop.PERIOD
 SETTLE_CLOCKS = 16
@@ -38,14 +38,17 @@ class BenchError(RuntimeError):
     pass
 
 
-def environment(extra=("DC_IN",)):
-    names = ["DIR", "HEADER", "NETLIST", "VDD", "TEMP", "VREFP", "VREFN", "VCM", "RANGE_LO", "CORNER", *extra]
+def environment(extra=("DC_IN",), range_lo=True):
+    names = ["DIR", "HEADER", "NETLIST", "VDD", "TEMP", "VREFP", "VREFN", "VCM", "CORNER", *extra]
+    names += ["RANGE_LO"] if range_lo else []
     missing = [name for name in names if not os.environ.get(f"SIGNOFF_{name}")]
     if missing:
         raise BenchError("missing " + ", ".join(f"SIGNOFF_{name}" for name in missing))
     env = {name.lower(): os.environ[f"SIGNOFF_{name}"] for name in names}
     for name in ("vdd", "temp", "vrefp", "vrefn", "vcm", *(name.lower() for name in extra)):
         env[name] = float(env[name])
+    if not range_lo:
+        return env
     try:
         range_lo = float(env["range_lo"])
     except ValueError:
@@ -275,10 +278,23 @@ def main():
         print(f"{stage}_peak_mv = {1e3 * float(np.max(np.abs(plus - minus))):.1f}")
     print(f"dc_cpu_s = {seconds:.1f}")
 
+    # MODEL ON THE SAME INPUT
+    # Devices are silent in a transient run, so the model runs without its noise here, and
+    # at these inputs x1 and x2 stay inside the op-amps' output range.
+    parameters, model_seconds, _ = characterise.characterise(env["dir"], env["header"], env["netlist"], env["vdd"],
+                                                             env["vrefp"], env["vrefn"], env["vcm"], code, "model",
+                                                             like=characterise.UNCLIPPED)
+    range_name = "lo" if env["range_lo"] else "hi"
+    model_codes = modulator.dc_codes(parameters, code, range_name, env["dc_in"], SETTLE_CLOCKS, MEASURED_CLOCKS)
+    model_mean = measure.mean_count(model_codes)
+    print(f"model_mean_code = {model_mean:.4f}")
+    print(f"model_error_pct = {(model_mean - measure.mean_count(measured)) / (loop.UNITS / 2) * 100:.4f}")
+    print(f"model_cpu_s = {model_seconds:.1f}")
+
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, ValueError, FileNotFoundError, RuntimeError) as error:
+    except (BenchError, characterise.CharacteriseError, ValueError, FileNotFoundError, RuntimeError) as error:
         print(f"dc bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -384,3 +384,47 @@ chain switching on a 1 ns pin edge is what costs the extra iterations. With a 20
 the 40 clocks of the whole ff_cold schematic deck took 40,423 iterations on 5,136 time points.
 The buffer works with either edge, and neither the buffer nor the benches' 1 ns pin edge is
 changed yet.
+
+The model's characterisation stepped gmin at every operating point
+--------------------------------------------------------------------
+
+The first characterisation deck loaded ota2 with the real quantizer, as the ota1 bench does.
+Every one of its 20 operating points then stepped gmin (87 steppings in one run), and the
+model bench took 159 s at tt on the schematic core. The comparators' SR latches at a held
+clock give the operating point two solutions. A 75 fF capacitor a side in place of the
+comparators' inputs, with the ladder alone for the thresholds, brought the bench to 67 s.
+
+On the extracted core each state still took about 1,200 Newton iterations, with gmin stepping,
+so the 19 states of the DAC units, input paths and DAC2 took 123 s of CPU at ss_hot even as one
+DC sweep (22,170 iterations). Node sets near the ota1 bench's balanced point, under the
+extraction's names of ota1's inner nets, brought that sweep to 387 iterations and 6.4 s, but
+they served the ss corners only. A first run that solves the operating point alone now gives
+the node sets, and the whole characterisation takes about 80 s at tt. At ff_cold the states
+still step gmin and the characterisation takes 403 s, as the dc runs there take twice the CPU.
+
+The model clipped its states far inside the op-amps' range
+-----------------------------------------------------------
+
+The model first clipped each output where the op-amp's incremental gain had fallen to half
+of its balanced value. That put ota1's range at 0.48 V at tt and 0.52 V at ss_cold, below the
+0.54 to 0.60 V that x1 reaches at -3 dBFS, and the model gave 56 dB at tt and 48.9 dB at
+ss_cold (code 0), where the transistors reach 81.95 and 78.14 dB. The gain falls gradually
+there and the loop still works, so the model now clips only where the incremental gain falls
+to 1 (0.80 V for ota1 and 0.91 V for ota2 at tt).
+
+The noise analysis printed nothing after the earlier analyses
+--------------------------------------------------------------
+
+In the characterisation deck ``noise1.inoise_spectrum`` was not found once AC and DC
+analyses had run before the noise analysis, and the bench stopped. The density is now read
+from ``inoise_total`` of the current plot, over the 1 to 24 kHz band.
+
+The model is 6 to 9 dB more optimistic than the transistors
+-----------------------------------------------------------
+
+With the code, tone and length of the transistor tone runs the model gives 87.84 dB at tt and
+86.96 dB at ss_cold against 81.95 and 78.14 dB. It misses the transistors' HD2 and HD3 by
+15 to 20 dB and their in-band floor. This is open. The model holds each op-amp's gain constant
+up to saturation and has no voltage dependence of the input resistors and switches, and
+those are the first suspects (Error-and-noise model, The model against the transistor tone
+runs).

@@ -1,0 +1,102 @@
+Error-and-noise model
+=====================
+
+The model (``model/modulator.py``) simulates the loop between clock edges. Its state is x1,
+the first virtual ground vg1, x2 and the voltage on C2, all differential. Each op-amp is a
+finite-gain, single-pole amplifier, x' = wu (vg - vos) - (wu / A0) x, and the currents into
+each virtual ground are written times the resistance of their input path:
+
+- first integrator: Rin C1 (x1' + vg1') = vin + dac1 - G1 vg1, with dac1 the DAC1 base current
+  plus the step of every selected unit,
+- second integrator: R12 I2 = x1 + dac2 - G2 vg2, R12 C2 vc2' = R12 I2 and
+  vg2 + x2 = vc2 + rho R12 I2, with rho = Rz / R12.
+
+Between substeps (32 a clock) the input and both DAC currents are constant, so each substep is
+solved exactly by the matrix exponential. Each output is clipped where its op-amp saturates.
+The comparators decide on x2 at the rising edge against the ladder's thresholds, and at the
+falling edge the model's DWA (the same ``model/dwa.py`` that the RTL bench checks against)
+selects the DAC1 units and DAC2 takes the count. The input-referred noise enters as a seeded
+Gaussian sequence sized from the density. The noise of the clocked circuit is an estimate
+from ``.noise``, because devices are silent in a transient run.
+
+Parameters
+----------
+
+The ``model`` bench (``benches/model.py``) measures every parameter at the corner and
+mismatch sample that signoff gives it, from ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``
+(``benches/characterise.py``). One deck holds the extracted integ1 with its C1 cells, the real
+integ2 and the ladder. RF in series with a 1 MH inductor across each C1 and the inductor
+alone across each C2 close both op-amps at DC, so that every DC current into a virtual ground
+shows at the outputs. From 1 kHz up the inductors are open.
+
+================================ =========================================================
+Parameter                        Measured by
+================================ =========================================================
+DAC1 unit steps (15), DAC1 base  operating points with each unit toggled from code 7
+Input paths, both ranges         operating points with a 0.1 V input step
+DAC2 unit step and base          operating point with all 15 DAC2 units selected
+Rin C1, R12 C2 and rho           AC at 20 kHz at code 12, times each code's ctrim capacitance
+DC gain, unity-gain frequency    AC sweep of x/vg of each op-amp, 10 Hz to 1 GHz
+Offsets                          the operating point's vg less x / A0
+Output ranges                    DC sweeps of a current into each virtual ground, to the
+                                 point where the incremental gain falls to 1
+Input-referred noise             ``.noise`` of x1 over 1 to 24 kHz
+Thresholds                       the ladder's taps
+================================ =========================================================
+
+The 19 operating points (the base at code 7, each DAC1 unit toggled, the input step in both
+ranges and DAC2 at code 15) are one DC sweep of an index, so that each starts from the last.
+A first run of the deck solves the operating point alone, and its node voltages are the node
+sets of the second. The conductance at each virtual ground is taken
+from the units' steps. The comparators'
+latches made every operating point step gmin, so ota2 drives a 75 fF capacitor a side in
+their place. The trim procedure runs on the model's own loop at 27 C and 1.8 V. Away from that condition
+the corner's loop is moved there by the ratio of the kit's unit resistor and ctrim cell at the
+two conditions, and it keeps the corner's op-amps, because a second characterisation took
+another 2.5 minutes of CPU on the extracted core.
+
+The bench prints ``sndr_hi_db`` and ``sndr_lo_db`` with HD2 and HD3 for a -3 dBFS tone at
+5.4375 kHz over 8192 clocks. The dc bench runs the same characterisation at the code the
+transistor procedure chose and prints ``model_error_pct``, the model's mean code over the same
+256 clocks against the transistors' in percent of full scale, without noise.
+
+Checks with known answers
+-------------------------
+
+``tests/test_model.py`` holds them. The ideal model at 1.0 of the prototype gives 85.2 dB
+against 84.4 dB for the discrete-time prototype with NTF (1 - z^-1)^2 and the same 16-level
+quantizer, computed in the test. The SNDR measurement reads a synthetic tone with known
+white noise within 0.5 dB. With a 1 % unit mismatch DWA wins by more than 6 dB over a fixed
+selection. A missing parameter file, one that is no JSON, one short of fields and one with a
+negative gain each fail.
+
+The model against the transistor tone runs
+------------------------------------------
+
+With the code, tone and length of the ``make sine`` record and the noise left out, as in a
+transistor run:
+
+.. code-block:: sh
+
+   make model CORNER=tt CODE=6 NOISE=0 SCHEMATIC=1
+   make model CORNER=ss_cold CODE=0 NOISE=0 SCHEMATIC=1
+
+======== ===== ============= ========== ==========
+Corner   Code  Transistors   Model      Difference
+======== ===== ============= ========== ==========
+tt       6     81.95         87.84      +5.89
+ss_cold  0     78.14         86.96      +8.82
+======== ===== ============= ========== ==========
+
+SNDR in dB at -3 dBFS, hi range. The model misses the 3 dB it is allowed at both corners. It
+shows neither the transistors' harmonics (HD2 -108 dBc and HD3 -101 dBc in the model against
+-86.3 and -91.6 dBc at tt) nor their in-band floor, so its SNDR rows are printed but not taken
+as met. The op-amps' gain falls gradually toward the ends of their output range and the
+model holds it constant up to saturation, and the input resistors' and switches' voltage
+dependence is not in the model either. Both are where we will look next.
+
+With its own trim code the model gives 86.82 dB at tt with the noise left out (code 7,
+``make check-model``) and 84.55 dB with it (``make model CORNER=tt SCHEMATIC=1``), both on the
+schematic core. The characterisation took 12 s of CPU at tt on the schematic core, and on the
+extracted core 81 s at tt and 403 s at ff_cold, where every operating point
+still steps gmin.

@@ -1,0 +1,259 @@
+import dataclasses
+import json
+import pathlib
+
+import numpy as np
+import scipy.linalg
+
+from model import trim
+from model.dwa import Dwa
+from model.loop import PERIOD, TRIM_CODES, UNITS, Loop
+
+SUBSTEPS = 32               # per clock period; the falling edge is substep 16
+FULL_SCALE = {"hi": 1.2, "lo": 0.6}   # differential peak, volts
+IDEAL_GAIN = 1e6
+IDEAL_UGF_HZ = 1e11
+
+
+@dataclasses.dataclass
+class Parameters:
+    """The loop of one corner and sample, as the block simulations measured it.
+
+    Currents into each virtual ground are given times the resistance of their input path, so
+    the first integrator's are in volts at the high range's input and the second's in volts
+    at x1. Every voltage is differential.
+    """
+
+    tau1: list                  # Rin C1 at each trim code, high range, s
+    lo_ratio: float             # input conductance of the low range over the high range's
+    units1: list                # step of each DAC1 unit when selected
+    base1: float                # DAC1 with no unit selected
+    load1: float                # conductance at the first virtual ground over Rin's, high range
+    vos1: float                 # ota1's input offset, V
+    gain1: float                # ota1's DC gain, V/V
+    ugf1_hz: float
+    swing1: float               # ota1's linear output range, either side, V
+    tau2: list                  # R12 C2 at each trim code, s
+    rho: float                  # Rz over R12
+    units2: float               # step of one DAC2 unit when selected
+    base2: float
+    load2: float
+    vos2: float
+    gain2: float
+    ugf2_hz: float
+    swing2: float
+    thresholds: list            # comparator k trips above thresholds[k], V
+    noise_density: float        # input-referred, V per root Hz
+    vref: float                 # vrefp - vrefn at the DACs, V
+
+    def check(self):
+        """Raise ValueError unless every parameter has its length, sign and order."""
+        lengths = {"tau1": TRIM_CODES, "tau2": TRIM_CODES, "units1": UNITS, "thresholds": UNITS}
+        for name, length in lengths.items():
+            values = getattr(self, name)
+            if not isinstance(values, list) or len(values) != length:
+                raise ValueError(f"parameter {name} must be a list of {length} numbers")
+        for field in dataclasses.fields(self):
+            values = np.atleast_1d(np.asarray(getattr(self, field.name), dtype=float))
+            if not np.all(np.isfinite(values)):
+                raise ValueError(f"parameter {field.name} is not finite")
+        positive = ["tau1", "tau2", "lo_ratio", "load1", "gain1", "ugf1_hz", "swing1", "rho", "load2",
+                    "gain2", "ugf2_hz", "swing2", "vref"]
+        for name in positive:
+            if not np.all(np.asarray(getattr(self, name)) > 0):
+                raise ValueError(f"parameter {name} must be positive")
+        if self.noise_density < 0:
+            raise ValueError("parameter noise_density must not be negative")
+        if not (np.all(np.asarray(self.units1) < 0) and self.units2 < 0 and self.base1 > 0 and self.base2 > 0):
+            raise ValueError("the DAC units must pull their virtual ground against the input")
+        if not np.all(np.diff(self.thresholds) > 0):
+            raise ValueError("the comparator thresholds must rise with k")
+
+    def as_dict(self):
+        return {field.name: getattr(self, field.name) for field in dataclasses.fields(self)}
+
+    @classmethod
+    def from_dict(cls, values):
+        names = [field.name for field in dataclasses.fields(cls)]
+        if not isinstance(values, dict) or sorted(values) != sorted(names):
+            missing = sorted(set(names) - set(values)) if isinstance(values, dict) else names
+            raise ValueError("the parameters need exactly the fields " + ", ".join(names)
+                             + (f" (missing {', '.join(missing)})" if missing else ""))
+        try:
+            parameters = cls(**{name: (list(map(float, value)) if isinstance(value, list) else float(value))
+                                for name, value in values.items()})
+        except (TypeError, ValueError):
+            raise ValueError("every parameter must be a number or a list of numbers") from None
+        parameters.check()
+        return parameters
+
+    @classmethod
+    def ideal(cls, loop=None, factor=None):
+        """Ideal op-amps and quantizer on the component values of loop.
+
+        With factor given, every time constant is scaled so that the loop factor is factor at
+        every trim code, the prototype's own loop at 1.0.
+        """
+        loop = loop or Loop()
+        r, c = loop.r_scale, loop.c_scale
+        tau1, tau2 = [], []
+        for code in range(TRIM_CODES):
+            part = dataclasses.replace(loop, trim=code)
+            scale = 1.0 if factor is None else factor / part.rc_factor()
+            tau1.append(loop.rin * r * part.c1 * scale)
+            tau2.append(loop.r12 * r * part.c2 * scale)
+        return cls(
+            tau1=tau1, lo_ratio=2.0, units1=[-2 * loop.rin * loop.vref / loop.ru1] * UNITS,
+            base1=UNITS * loop.rin * loop.vref / loop.ru1, load1=1 + UNITS * loop.rin / loop.ru1, vos1=0.0,
+            gain1=IDEAL_GAIN, ugf1_hz=IDEAL_UGF_HZ, swing1=10.0, tau2=tau2, rho=loop.rz / loop.r12,
+            units2=-2 * loop.r12 * loop.vref / loop.ru2, base2=UNITS * loop.r12 * loop.vref / loop.ru2,
+            load2=1 + UNITS * loop.r12 / loop.ru2, vos2=0.0, gain2=IDEAL_GAIN, ugf2_hz=IDEAL_UGF_HZ, swing2=10.0,
+            thresholds=[(k - 7) * loop.lsb for k in range(UNITS)], noise_density=0.0, vref=loop.vref)
+
+    def input_offset(self):
+        """Differential input at which the loop balances at the mid code, high range, V."""
+        mid = self.base1 + np.mean(self.units1) * UNITS / 2
+        return float(self.load1 * self.vos1 - mid)
+
+
+def load(path):
+    path = pathlib.Path(path)
+    try:
+        values = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise FileNotFoundError(f"model parameter file {path.name} is missing") from None
+    except json.JSONDecodeError as error:
+        raise ValueError(f"model parameter file {path.name} is not JSON: {error}") from None
+    return Parameters.from_dict(values)
+
+
+class Modulator:
+    """The loop between clock edges, with each op-amp a finite-gain, single-pole amplifier.
+
+    The state is x1, the first virtual ground vg1, x2 and the voltage on C2. Between substeps
+    the input, the DAC currents and therefore the whole linear system are constant, so each
+    substep is exact. Each op-amp output is clipped at its linear range after every substep.
+    """
+
+    def __init__(self, parameters, code, range_name="hi", dwa_enable=True, seed=None):
+        if range_name not in FULL_SCALE:
+            raise ValueError(f"range must be hi or lo, not {range_name!r}")
+        if code not in range(TRIM_CODES):
+            raise ValueError(f"trim code must be 0 to {TRIM_CODES - 1}, not {code!r}")
+        self.p = parameters
+        self.code = code
+        self.range_name = range_name
+        self.dwa_enable = dwa_enable
+        self.rng = np.random.default_rng(seed) if seed is not None else None
+        self.h = PERIOD / SUBSTEPS
+        self.transition, self.drive = self._discretise()
+
+    def _system(self):
+        """y' = M y + N w, with y = [x1, vg1, x2, vc2] and w = [vin, dac1, dac2, 1]."""
+        p = self.p
+        tau1, tau2 = p.tau1[self.code], p.tau2[self.code]
+        inlet = 1.0 if self.range_name == "hi" else p.lo_ratio
+        g1 = p.load1 - 1 + inlet
+        w1, w2 = 2 * np.pi * p.ugf1_hz, 2 * np.pi * p.ugf2_hz
+        m = np.zeros((4, 4))
+        n = np.zeros((4, 4))
+        # ota1
+        m[0] = [-w1 / p.gain1, w1, 0, 0]
+        n[0] = [0, 0, 0, -w1 * p.vos1]
+        # first virtual ground: tau1 (x1' + vg1') = inlet vin + dac1 - g1 vg1
+        m[1] = np.array([0, -g1 / tau1, 0, 0]) - m[0]
+        n[1] = np.array([inlet / tau1, 1 / tau1, 0, 0]) - n[0]
+        # second virtual ground, algebraic: vg2 (1 + rho load2) = vc2 + rho (x1 + dac2) - x2
+        k = 1 / (1 + p.rho * p.load2)
+        vg2_y = k * np.array([p.rho, 0, -1, 1])
+        vg2_w = k * np.array([0, 0, p.rho, 0])
+        # ota2
+        m[2] = w2 * vg2_y - np.array([0, 0, w2 / p.gain2, 0])
+        n[2] = w2 * vg2_w + np.array([0, 0, 0, -w2 * p.vos2])
+        # C2: tau2 vc2' = x1 + dac2 - load2 vg2
+        m[3] = (np.array([1, 0, 0, 0]) - p.load2 * vg2_y) / tau2
+        n[3] = (np.array([0, 0, 1, 0]) - p.load2 * vg2_w) / tau2
+        return m, n
+
+    def _discretise(self):
+        m, n = self._system()
+        block = np.zeros((8, 8))
+        block[:4, :4] = m * self.h
+        block[:4, 4:] = n * self.h
+        exact = scipy.linalg.expm(block)
+        return exact[:4, :4], exact[:4, 4:]
+
+    def run(self, vin, clocks, state=None):
+        """Codes of clocks rising edges, with vin(t) the differential input in volts.
+
+        vin is called once with the midpoints of every substep and returns an array.
+        """
+        if not isinstance(clocks, int) or clocks < 1:
+            raise ValueError(f"clocks must be a positive whole number, not {clocks!r}")
+        p = self.p
+        times = (np.arange(clocks * SUBSTEPS) + 0.5) * self.h
+        inputs = np.asarray(vin(times), dtype=float)
+        if inputs.shape != times.shape or not np.all(np.isfinite(inputs)):
+            raise ValueError("vin must give one finite value for every substep")
+        if self.rng is not None and p.noise_density > 0:
+            inputs = inputs + self.rng.normal(0.0, p.noise_density / np.sqrt(2 * self.h), inputs.shape)
+        thresholds = np.asarray(p.thresholds)
+        units1 = np.asarray(p.units1)
+        dwa = Dwa()
+        y = np.zeros(4) if state is None else np.array(state, dtype=float)
+        dac1, dac2 = p.base1, p.base2
+        gain_vin = self.drive[:, 0]
+        constant = self.drive[:, 1] * dac1 + self.drive[:, 2] * dac2 + self.drive[:, 3]
+        falling = SUBSTEPS // 2
+        codes = np.empty(clocks, dtype=int)
+        peak1 = peak2 = 0.0
+        for clock in range(clocks):
+            therm = [int(y[2] > threshold) for threshold in thresholds]
+            codes[clock] = sum(therm)
+            for step in range(SUBSTEPS):
+                if step == falling:
+                    sel = np.array(dwa.clock(therm, self.dwa_enable)[0])
+                    dac1 = p.base1 + float(sel @ units1)
+                    dac2 = p.base2 + codes[clock] * p.units2
+                    constant = self.drive[:, 1] * dac1 + self.drive[:, 2] * dac2 + self.drive[:, 3]
+                y = self.transition @ y + gain_vin * inputs[clock * SUBSTEPS + step] + constant
+                peak1, peak2 = max(peak1, abs(y[0])), max(peak2, abs(y[2]))
+                y[0] = min(max(y[0], -p.swing1), p.swing1)
+                y[2] = min(max(y[2], -p.swing2), p.swing2)
+        self.state = y
+        self.peaks = (peak1, peak2)
+        return codes
+
+
+# MEASUREMENTS
+def stepped(levels, full_scale):
+    """vin(t) that holds levels[k] (share of full scale) from rising edge k on."""
+    levels = np.asarray(levels, dtype=float)
+
+    def vin(times):
+        return levels[np.minimum((times // PERIOD).astype(int), len(levels) - 1)] * full_scale
+    return vin
+
+
+def sine(amplitude_dbfs, tone_hz, full_scale):
+    peak = 10 ** (amplitude_dbfs / 20) * full_scale
+
+    def vin(times):
+        return peak * np.sin(2 * np.pi * tone_hz * times)
+    return vin
+
+
+def trim_code(parameters):
+    """Code that the pins-only procedure chooses on this loop (parameters at 27 C and 1.8 V)."""
+    levels = [trim.input_level(clock) for clock in range(trim.counted() + 1)]
+    modulator = Modulator(parameters, trim.MEASURE_CODE, "hi")
+    codes = modulator.run(stepped(levels, FULL_SCALE["hi"]), len(levels))
+    phases = trim.response_phases(codes[:trim.counted()])
+    factor = trim.measured_factor(phases, trim.read_map())
+    return trim.choose_code(factor), phases, factor
+
+
+def dc_codes(parameters, code, range_name, level, settle, measured):
+    modulator = Modulator(parameters, code, range_name)
+    codes = modulator.run(stepped([level], FULL_SCALE[range_name]), settle + measured)
+    return codes[settle:settle + measured]

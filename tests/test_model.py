@@ -1,0 +1,90 @@
+import dataclasses
+import json
+
+import numpy as np
+import pytest
+
+from benches import spectrum
+from model import modulator
+
+CLOCK_HZ = 1 / modulator.PERIOD
+TONE_HZ = 5437.5
+CLOCKS = 8192
+SETTLE = 64
+
+
+def sndr(codes):
+    return spectrum.analyse(spectrum.codes_to_fullscale(codes), CLOCK_HZ, TONE_HZ).sndr_db
+
+
+def model_sndr(parameters, dwa_enable=True):
+    loop = modulator.Modulator(parameters, 5, "hi", dwa_enable=dwa_enable)
+    codes = loop.run(modulator.sine(-3, TONE_HZ, modulator.FULL_SCALE["hi"]), SETTLE + CLOCKS)
+    return sndr(codes[SETTLE:])
+
+
+def prototype_codes():
+    """Discrete-time prototype, NTF (1 - z^-1)^2, on the same 16-level quantizer."""
+    n = np.arange(SETTLE + CLOCKS)
+    u = 10 ** (-3 / 20) * np.sin(2 * np.pi * TONE_HZ * n / CLOCK_HZ)
+    last, before = 0.0, 0.0
+    codes = []
+    for sample in u:
+        w = sample - 2 * last + before
+        code = int(np.clip(np.round((w * 15 + 15) / 2), 0, 15))
+        before, last = last, (2 * code - 15) / 15 - w
+        codes.append(code)
+    return np.array(codes[SETTLE:])
+
+
+def test_ideal_model_matches_prototype():
+    ideal = model_sndr(modulator.Parameters.ideal(factor=1.0))
+    assert abs(ideal - sndr(prototype_codes())) < 1.0
+
+
+def test_sndr_of_tone_with_known_noise():
+    rng = np.random.default_rng(3)
+    n = np.arange(CLOCKS)
+    amplitude, sigma = 0.5, 1e-3
+    samples = amplitude * np.sin(2 * np.pi * TONE_HZ * n / CLOCK_HZ) + rng.normal(0, sigma, CLOCKS)
+    in_band = sigma ** 2 * spectrum.BAND_HZ / (CLOCK_HZ / 2)
+    expected = 10 * np.log10(amplitude ** 2 / 2 / in_band)
+    result = spectrum.analyse(samples, CLOCK_HZ, TONE_HZ)
+    assert abs(result.sndr_db - expected) < 0.5
+    assert abs(result.signal_dbfs - 20 * np.log10(amplitude)) < 0.1
+
+
+def test_dwa_beats_fixed_selection_with_mismatch():
+    rng = np.random.default_rng(11)
+    ideal = modulator.Parameters.ideal()
+    units = list(np.asarray(ideal.units1) * (1 + 0.01 * rng.standard_normal(modulator.UNITS)))
+    mismatched = dataclasses.replace(ideal, units1=units)
+    assert model_sndr(mismatched, dwa_enable=True) > model_sndr(mismatched, dwa_enable=False) + 6
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        modulator.load(tmp_path / "parameters.json")
+
+
+@pytest.mark.parametrize("text", ["{not json", json.dumps({"tau1": [1e-6] * 16}), "[]"])
+def test_garbled_parameter_file_fails(tmp_path, text):
+    path = tmp_path / "parameters.json"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        modulator.load(path)
+
+
+def test_parameter_of_wrong_sign_fails(tmp_path):
+    values = modulator.Parameters.ideal().as_dict()
+    values["gain1"] = -1.0
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps(values))
+    with pytest.raises(ValueError):
+        modulator.load(path)
+
+
+def test_ideal_parameters_round_trip(tmp_path):
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps(modulator.Parameters.ideal().as_dict()))
+    assert modulator.load(path) == modulator.Parameters.ideal()

@@ -45,9 +45,22 @@ columns are the crossing corners.
 
 function runs four conditions (dc_in -0.6 and +0.3 of full scale, both ranges) at the main
 corners, function_crossings one (dc_in -0.6, lo range) at each crossing corner. Every
-transistor row is met at every corner. The rows of the model (SNDR, model agreement) and of
-the DWA bench, reset test and flow are not measured yet. Each of them stands in
-`signoff/pending` with its reason.
+transistor row is met at every corner.
+
+The model's rows and the DWA rows were added after that run. Their figures so far:
+
+| Row | Figure | Limit | Run |
+|---|---|---|---|
+| dwa_bench, dwa_bench_cycles | 0 mismatched of 8192 cycles | 0, at least 4096 | `signoff sim signoff/murdel.toml dwa_tb` |
+| dwa_reset | 0 unknown output bits | 0 | `signoff sim signoff/murdel.toml dwa_reset` |
+| dwa_setup_slack, dwa_hold_slack | +7.93 ns (slow), +0.42 ns (fast) | at least 0 | `signoff sim signoff/murdel.toml dwa_flow` |
+| dwa_route | 0 route and antenna violations | 0 | the same |
+| model_agreement (`dc`) | -0.05 % at tt, dc_in +0.3, hi range | within 0.5 % | `signoff sim signoff/murdel.toml dc --corner tt --schematic`, one condition |
+| sndr_hi, model, tt, no mismatch | 86.82 dB, noise left out | at least 78 dB | `make check-model` (schematic core) |
+
+The model lands 5.9 dB above the transistor tone run at tt and 8.8 dB above at ss_cold, where
+3 dB is allowed (see `doc/model.rst`). Its SNDR rows are therefore printed but not yet taken
+as met, and that miss stands in `signoff/pending` (model_sine_agreement).
 
 Other figures of the same run:
 
@@ -79,7 +92,7 @@ that miss stands in `signoff/pending` (ci_time).
 ## Set-up
 
 The project needs the tools on PATH that `.ci/run` checks (ngspice, xschem, Verilator, g++,
-Magic, netgen), the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command that
+Magic, netgen, Icarus Verilog, OpenROAD, Yosys, KLayout), the OpenROAD flow scripts in `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command that
 judges every row of the specification. Only a last line of SIGNOFF PASS from `signoff run`
 means signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
@@ -103,8 +116,12 @@ make typ
 | `make mc` | The fixed-seed mismatch benches: offset (30 samples), the 15 DAC1 unit currents and the input banks' mismatch, at every corner. |
 | `make trim-map` | Characterises the trim procedure's phase map on the transistor modulator and rewrites `model/trim_map.csv`. |
 | `make layout` | Draws the integ1 core and runs `signoff run signoff/integ1.toml`: DRC, LVS, extraction and the ota1 bench on the extracted core at all seven corners. |
-| `make test` | The pytest suite: the DWA library against its reference, the measurements, the trim procedure and the spectrum. |
-| `make model`, `make datasheet` | Stop with a message, because the model and the datasheet are not built yet. |
+| `make test` | The pytest suite: the DWA library and RTL benches against their reference, the measurements, the trim procedure, the spectrum and the model's known answers. |
+| `make model RANGE=hi AMP=-3` | The error-and-noise model at `CORNER` (default tt): characterises the blocks, runs the trim procedure on the model's loop and prints SNDR, HD2 and HD3 with their source, and writes the spectrum under `build/model`. `CODE=` fixes the trim code, `NOISE=0` leaves the noise out. |
+| `make check-model` | The model at tt on the schematic core must reach 78 dB in the hi range (the planted Rz fault's own test). |
+| `make dwa` | The DWA's self-checking RTL bench against the model's DWA (8192 cycles) and its Icarus reset test. |
+| `make flow` | The DWA through the stock OpenROAD flow on sky130_fd_sc_hd, printing the worst setup and hold slack and the route and antenna violations. |
+| `make datasheet` | Stops with a message, because the datasheet is not built yet. |
 
 The benches run on the extracted core. `SCHEMATIC=1` runs `typ`, `corners`, `transfer`, `sine`
 and `mc` on its schematic instead, in about a third of the time.
@@ -137,6 +154,22 @@ array's centre as its centroid. ota1's pairs are interdigitated with dummies in 
 under the array, and the virtual-ground wires run on their own tracks with no select line
 crossing them.
 
+## DWA logic
+
+`rtl/dwa.sv` counts the ones of the flash output, so a bubble moves the code by one but never
+upsets the pointer, and registers the rotated selection on the falling edge. The testbench
+`rtl/tb/dwa_tb.sv` reads a stimulus and the expected outputs that `benches/dwa_tb.py` writes
+from `model/dwa.py` (the DWA that the error-and-noise model runs), with random and bubbled
+thermometer inputs, every code, the pointer's wrap, `dwa_en` toggling and three resets in
+mid-run, and counts every mismatched cycle. The reset test holds `rst_n` low with unknown
+inputs and counts unknown output bits after the release.
+
+The stock OpenROAD flow (`make flow`, about three minutes on two cores) places and routes the
+DWA on sky130_fd_sc_hd at 1.536 MHz with its slow (ss, 100 C, 1.60 V) and fast (ff, -40 C,
+1.95 V) Liberty corners and a 5 % derate. The block has 346 cells (3064 um2 of cells on an
+83.6 um square die). The selection must settle within 10 ns of the falling edge, because that
+delay adds to the loop's, and that budget sets the setup slack.
+
 ## Files
 
 | Folder | Contents |
@@ -144,9 +177,10 @@ crossing them.
 | `xschem/` | Leaf schematics: ota1, ota2, rin, dac1_unit, dac2_unit, ctrim, comparator, ladder, clkbuf, bias |
 | `spice/` | Levels above: integ1, integ2, quantizer, murdel |
 | `layout/` | `integ1.tcl`, the Magic script of the drawn core |
-| `rtl/` | `dwa.sv` and its d_cosim wrapper `dwa_cosim.sv` |
-| `benches/` | ngspice decks (ota1, ota2, startup, quantizer, match) and command benches (dc, offset, transfer, sine) |
-| `model/` | Loop model, trim procedure and its map, DWA reference in Python |
+| `rtl/` | `dwa.sv`, its d_cosim wrapper `dwa_cosim.sv`, and the RTL benches under `tb/` |
+| `flow/` | The stock OpenROAD flow script of the DWA, its settings and constraints |
+| `benches/` | ngspice decks (ota1, ota2, startup, quantizer, match) and command benches (dc, offset, transfer, sine, model, dwa_tb, dwa_reset) |
+| `model/` | Error-and-noise model, ideal loop, trim procedure and its map, DWA reference in Python |
 | `signoff/` | `murdel.toml`, `integ1.toml`, the locked limits and `pending` |
 | `tests/` | pytest suite and the planted fault patches |
-| `doc/` | Design review, failures, offset table, crossing runs, DC transfer, tone runs, layout picture |
+| `doc/` | Design review, failures, offset table, crossing runs, DC transfer, tone runs, the model, layout picture |
