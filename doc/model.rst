@@ -100,3 +100,15 @@ With its own trim code the model gives 86.82 dB at tt with the noise left out (c
 schematic core. The characterisation took 12 s of CPU at tt on the schematic core, and on the
 extracted core 81 s at tt and 403 s at ff_cold, where every operating point
 still steps gmin.
+
+Sign-off figures
+----------------
+
+In the CI run of commit e7ad245 (6252 s) the model bench ran 8 fixed-seed mismatch samples at
+each of tt, ss_hot, ss_cold and ff_cold on the extracted core. The worst SNDR at -3 dBFS was
+81.83 dB in the hi range and 81.02 dB in the lo range (both ss_hot, sample 5), against 78 and
+74 dB, and one sample of 32 fell short of the 82 dB stretch target. The model chose code 7 at
+tt, 2 at ss_hot and ss_cold (3 in one ss_hot sample) and 13 at ff_cold, where the transistor
+procedure chose 6, 1, 1 and 13. The characterisation took 80 to 125 s of CPU a run, and 395 to
+445 s at ff_cold. The model's mean code lay within 0.10 % of full scale of the transistors' in
+every dc condition (row model_agreement).

@@ -47,20 +47,30 @@ function runs four conditions (dc_in -0.6 and +0.3 of full scale, both ranges) a
 corners, function_crossings one (dc_in -0.6, lo range) at each crossing corner. Every
 transistor row is met at every corner.
 
-The model's rows and the DWA rows were added after that run. Their figures so far:
+The model's rows and the DWA rows came in after that run. They were first run whole in the
+CI run (`bash .ci/run` in a fresh clone, 6252 s) of commit e7ad245, which met all 21 rows of
+the specification and caught two of its three planted faults. The third, the Rz fault, was
+caught too, but its own test did not print the text that its `says` names, so the fault
+check failed. The `says` text now names the line that the test prints.
 
-| Row | Figure | Limit | Run |
-|---|---|---|---|
-| dwa_bench, dwa_bench_cycles | 0 mismatched of 8192 cycles | 0, at least 4096 | `signoff sim signoff/murdel.toml dwa_tb` |
-| dwa_reset | 0 unknown output bits | 0 | `signoff sim signoff/murdel.toml dwa_reset` |
-| dwa_setup_slack, dwa_hold_slack | +7.93 ns (slow), +0.42 ns (fast) | at least 0 | `signoff sim signoff/murdel.toml dwa_flow` |
-| dwa_route | 0 route and antenna violations | 0 | the same |
-| model_agreement (`dc`) | -0.05 % at tt, dc_in +0.3, hi range | within 0.5 % | `signoff sim signoff/murdel.toml dc --corner tt --schematic`, one condition |
-| sndr_hi, model, tt, no mismatch | 86.82 dB, noise left out | at least 78 dB | `make check-model` (schematic core) |
+| Row | tt | ss_hot | ss_cold | ff_cold | Limit |
+|---|---|---|---|---|---|
+| sndr_hi (model, worst of 8 samples) | 84.57 dB | 81.83 dB | 83.40 dB | 85.47 dB | at least 78 dB |
+| sndr_lo (model, worst of 8 samples) | 83.06 dB | 81.02 dB | 83.39 dB | 83.61 dB | at least 74 dB |
+| sndr_hi_stretch (printed only) | met | 81.83 dB, one sample of 8 short | met | met | at least 82 dB |
+| model_agreement (`dc`, worst of 4 conditions) | 0.10 % | 0.10 % | 0.05 % | 0.05 % | within 0.5 % |
+| Model's own trim code | 7 | 2 (one sample 3) | 2 | 13 | |
+
+| Row | Figure | Limit |
+|---|---|---|
+| dwa_bench, dwa_bench_cycles | 0 mismatched of 8192 cycles | 0, at least 4096 |
+| dwa_reset | 0 unknown output bits | 0 |
+| dwa_setup_slack, dwa_hold_slack | +7.93 ns (slow corner), +0.42 ns (fast corner) | at least 0 |
+| dwa_route | 0 route and antenna violations | 0 |
 
 The model lands 5.9 dB above the transistor tone run at tt and 8.8 dB above at ss_cold, where
-3 dB is allowed (see `doc/model.rst`). Its SNDR rows are therefore printed but not yet taken
-as met, and that miss stands in `signoff/pending` (model_sine_agreement).
+3 dB is allowed (Error-and-noise model, in `doc/`). Its SNDR rows are therefore printed but
+not yet taken as met, and that miss stands in `signoff/pending` (model_sine_agreement).
 
 Other figures of the same run:
 
@@ -85,8 +95,8 @@ Measured outside CI, each in its note in `doc/`:
 | offset_hi on the schematic, 30 samples | 3.4 to 3.7 mV | `make mc SCHEMATIC=1` (Input offset of ota1) |
 | Crossing runs of each block's shortest bench | all blocks work, every row met | Crossing corners |
 
-Both planted faults were caught in that run. CI took 3950 s, over the 30 minutes we aim at, so
-that miss stands in `signoff/pending` (ci_time).
+Both planted faults of that run were caught. CI took 3950 s then and 6252 s with the model and
+the DWA rows, over the 30 minutes we aim at, so that miss stands in `signoff/pending` (ci_time).
 
 
 ## Set-up
