@@ -20,7 +20,6 @@ X2_CURRENT = 40e-6          # amperes either side through Rz
 SWING_POINTS = 12           # the saturated points are the slow ones
 SATURATED_GAIN = 1.0        # incremental gain at which an output is taken as saturated
 BASE_UNITS = 7              # units selected in the operating point
-RAMP_POINTS = 1             # sweep points from one state to the next
 LADDER_TAPS = range(8, 23)
 COMPARATOR_LOAD = 75e-15    # 15 comparator inputs on each side of x2, farads
 R_SUPPLY, R_REFERENCE, R_VCM = 1.0, 10.0, 100.0
@@ -134,7 +133,7 @@ def loop_deck(header, netlist, vdd, vrefp, vrefn, vcm, code, files, full=True, s
                   "print " + " ".join(f"guess{i}" for i in range(len(nodes))), ".endc", ".end"]
         return "\n".join(lines) + "\n"
     lines += [
-        f"dc vindex 0 {len(STATES) - 1} {1 / RAMP_POINTS}",
+        f"dc vindex 0 {len(STATES) - 1} 1",
         f"wrdata {files['states']} " + " ".join(PROBES.values()) + " v(vrefp)-v(vrefn) "
         + " ".join(f"v(t{tap})" for tap in LADDER_TAPS),
         "",
@@ -261,9 +260,9 @@ def characterise(folder, header, netlist, vdd, vrefp, vrefn, vcm, code, tag, lik
                                                            full=like is None, solved=solved))
     seconds += guess_seconds
     _, columns = read_columns(files["states"], len(PROBES) + 1 + len(LADDER_TAPS))
-    if len(columns[0]) != (len(STATES) - 1) * RAMP_POINTS + 1:
+    if len(columns[0]) != len(STATES):
         raise CharacteriseError(f"{tag}_loop swept {len(columns[0])} points, not {len(STATES)} states")
-    values = {f"{name}_{state}": float(columns[i][row * RAMP_POINTS]) for i, name in enumerate(PROBES)
+    values = {f"{name}_{state}": float(columns[i][row]) for i, name in enumerate(PROBES)
               for row, state in enumerate(STATES)}
     values["vref"] = float(columns[len(PROBES)][0])
     values.update({f"tap{tap}": float(columns[len(PROBES) + 1 + i][0]) for i, tap in enumerate(LADDER_TAPS)})
@@ -336,7 +335,7 @@ def characterise(folder, header, netlist, vdd, vrefp, vrefn, vcm, code, tag, lik
         parameters.check()
     except ValueError as error:
         raise CharacteriseError(f"the block simulations gave a loop that the model refuses: {error}") from None
-    return parameters, seconds + cells_seconds, rho_dc
+    return parameters, seconds + cells_seconds
 
 
 def save(parameters, path):

@@ -264,7 +264,8 @@ def main():
     start, stop = rising_edge(SETTLE_CLOCKS), rising_edge(SETTLE_CLOCKS + MEASURED_CLOCKS)
     rails = {rail: (data[f"v({rail}_source)"], data[f"i(v{rail})"]) for rail in ("vdd", "vrefp", "vrefn")}
     power = measure.average_power(data["time"], rails, start, stop)
-    print(f"mean_code = {measure.mean_count(measured):.4f}")
+    mean_code = measure.mean_count(measured)
+    print(f"mean_code = {mean_code:.4f}")
     print(f"ideal_code = {measure.ideal_count(env['dc_in']):.4f}")
     print(f"code_error_pct = {measure.code_error_pct(measured, env['dc_in']):.4f}")
     print(f"power_uw = {power * 1e6:.2f}")
@@ -281,14 +282,14 @@ def main():
     # MODEL ON THE SAME INPUT
     # Devices are silent in a transient run, so the model runs without its noise here, and
     # at these inputs x1 and x2 stay inside the op-amps' output range.
-    parameters, model_seconds, _ = characterise.characterise(env["dir"], env["header"], env["netlist"], env["vdd"],
-                                                             env["vrefp"], env["vrefn"], env["vcm"], code, "model",
-                                                             like=characterise.UNCLIPPED)
+    parameters, model_seconds = characterise.characterise(env["dir"], env["header"], env["netlist"], env["vdd"],
+                                                          env["vrefp"], env["vrefn"], env["vcm"], code, "model",
+                                                          like=characterise.UNCLIPPED)
     range_name = "lo" if env["range_lo"] else "hi"
     model_codes = modulator.dc_codes(parameters, code, range_name, env["dc_in"], SETTLE_CLOCKS, MEASURED_CLOCKS)
     model_mean = measure.mean_count(model_codes)
     print(f"model_mean_code = {model_mean:.4f}")
-    print(f"model_error_pct = {(model_mean - measure.mean_count(measured)) / (loop.UNITS / 2) * 100:.4f}")
+    print(f"model_error_pct = {(model_mean - mean_code) / (loop.UNITS / 2) * 100:.4f}")
     print(f"model_cpu_s = {model_seconds:.1f}")
 
 

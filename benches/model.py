@@ -50,8 +50,8 @@ def settings():
 
 
 def parameters_at(env, header, vdd, tag):
-    parameters, seconds, _ = characterise.characterise(env["dir"], header, env["netlist"], vdd, env["vrefp"],
-                                                       env["vrefn"], env["vcm"], trim.MEASURE_CODE, tag)
+    parameters, seconds = characterise.characterise(env["dir"], header, env["netlist"], vdd, env["vrefp"],
+                                                    env["vrefn"], env["vcm"], trim.MEASURE_CODE, tag)
     characterise.save(parameters, pathlib.Path(env["dir"]) / f"{tag}_parameters.json")
     return parameters, seconds
 

@@ -206,7 +206,6 @@ class Modulator:
         constant = self.drive[:, 1] * dac1 + self.drive[:, 2] * dac2 + self.drive[:, 3]
         falling = SUBSTEPS // 2
         codes = np.empty(clocks, dtype=int)
-        peak1 = peak2 = 0.0
         for clock in range(clocks):
             therm = [int(y[2] > threshold) for threshold in thresholds]
             codes[clock] = sum(therm)
@@ -217,11 +216,8 @@ class Modulator:
                     dac2 = p.base2 + codes[clock] * p.units2
                     constant = self.drive[:, 1] * dac1 + self.drive[:, 2] * dac2 + self.drive[:, 3]
                 y = self.transition @ y + gain_vin * inputs[clock * SUBSTEPS + step] + constant
-                peak1, peak2 = max(peak1, abs(y[0])), max(peak2, abs(y[2]))
                 y[0] = min(max(y[0], -p.swing1), p.swing1)
                 y[2] = min(max(y[2], -p.swing2), p.swing2)
-        self.state = y
-        self.peaks = (peak1, peak2)
         return codes
 
 
