@@ -22,7 +22,7 @@ else
 $(error RANGE must be hi or lo, not '$(RANGE)')
 endif
 
-.PHONY: all netlist cosim typ corners sine transfer trim-map mc test layout model check-model dwa flow datasheet clean
+.PHONY: all netlist cosim typ corners sine transfer trim-map mc dac-ramp test layout model check-model dwa flow datasheet power clean
 
 all: netlist cosim
 
@@ -104,6 +104,14 @@ trim-map: netlist cosim $(VENV)/installed
 mc: netlist $(CORE) $(VENV)/installed
 	signoff sim $(CONFIG) offset match --samples 30 $(VIEW)
 
+# DAC UNITS ON A SUPPLY RAMP
+# Both ramp lengths, with the selects following vdd and held at 0. An extracted corner takes
+# about 2 CPU-minutes, most of it in the 1 us ramp.
+DAC_RAMP_CORNERS ?= tt,ss_hot,ss_cold,ff_cold,ff_hot,ss_fast_rc,ff_slow_rc
+dac-ramp: netlist $(CORE) $(VENV)/installed
+	signoff sim $(CONFIG) dac_ramp --corner $(DAC_RAMP_CORNERS) --at ramp=1e-6,1e-3 --at select=0,1 \
+		$(VIEW) -j 1 --out build/dac_ramp$(RUN_SUFFIX)
+
 test: netlist cosim $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
@@ -143,8 +151,21 @@ dwa: $(VENV)/installed
 flow:
 	bash flow/dwa.sh
 
-datasheet:
-	@echo "make datasheet: the datasheet is not built yet (listed in signoff/pending)" >&2; exit 2
+# DATASHEET
+# RUN names the sign-off run whose folders SIGNOFF holds (murdel/ and integ1/), for example
+# RUN="CI of 1a2b3c4". The model's plots rerun the model from that run's parameter files.
+# MODEL, with MODEL_RUN naming it, takes the model's parameter files from another run of the
+# model bench, for when the model no longer reads the sign-off's own.
+SIGNOFF ?= build/signoff
+RUN ?=
+MODEL ?=
+MODEL_RUN ?=
+datasheet: $(VENV)/installed
+	$(PYTHON) benches/datasheet.py --signoff '$(SIGNOFF)' --run '$(RUN)' --model '$(MODEL)' --model-run '$(MODEL_RUN)'
+
+# Mean supply current of each block at tt with the clock running, written to doc/power.csv
+power: netlist $(VENV)/installed
+	$(PYTHON) benches/power.py
 
 clean:
 	rm -rf build/xschem build/cosim build/signoff build/work build/layout build/extracted build/model build/dwa build/flow

@@ -15,14 +15,20 @@ SWEEP = (10.0, 1e9)         # op-amp gain sweep, Hz
 NOISE_BAND = (1e3, 24e3)
 INPUT_STEP = 0.1            # differential volts
 RF = 40e3                   # DC closure of ota1, ohms
-X1_CURRENT = 30e-6          # amperes either side through RF
-X2_CURRENT = 40e-6          # amperes either side through Rz
-SWING_POINTS = 12           # the saturated points are the slow ones
+X1_CURRENT = 12e-6          # amperes either side through RF, past saturation at every corner
+X2_CURRENT = 20e-6          # amperes either side through Rz
+SWING_POINTS = {1: 24, 2: 20}   # fine enough for the compression; each point steps gmin at ff_cold
 SATURATED_GAIN = 1.0        # incremental gain at which an output is taken as saturated
 BASE_UNITS = 7              # units selected in the operating point
 LADDER_TAPS = range(8, 23)
 COMPARATOR_LOAD = 75e-15    # 15 comparator inputs on each side of x2, farads
 R_SUPPLY, R_REFERENCE, R_VCM = 1.0, 10.0, 100.0
+EDGE_UNIT = 7               # DAC1 unit toggled in the edge run, at the middle of the array
+SEL_EDGE = 150e-12          # select edges, as the DWA's bridges give them
+SEL_START = 50e-9           # select rises here and falls SEL_WIDTH later
+SEL_WIDTH = 500e-9
+EDGE_STOP = 1100e-9
+EDGE_WINDOW = 300e-9        # each transition has settled this long after its edge, at ss_cold too
 STATES = ["base"] + [f"unit{unit}" for unit in range(UNITS)] + ["hi", "lo", "dac2"]
 PROBES = {"vg1": "v(vgp)-v(vgn)", "x1": "v(x1p)-v(x1n)", "vg2": "v(xint2.vg2p)-v(xint2.vg2n)",
           "x2": "v(x2p)-v(x2n)"}
@@ -147,15 +153,19 @@ def loop_deck(header, netlist, vdd, vrefp, vrefn, vcm, code, files, full=True, s
         lines += [
         "",
         "* NOISE",
-        "* KLU breaks .noise, so this deck keeps the default solver.",
+        "* KLU breaks .noise, so this deck keeps the default solver. The noise analysis's own",
+        "* operating point failed gmin and source stepping, where the sweeps above converged, so",
+        "* it goes straight to a transient operating point (8 s instead of 40 s at tt).",
+        "optran 0 0 0 100n 10u 0",
         f"noise v(x1p,x1n) vdrive lin 12 {NOISE_BAND[0]} {NOISE_BAND[1]}",
+        "optran 1 1 1 100n 10u 0",
         f"let input_density = inoise_total/sqrt({NOISE_BAND[1] - NOISE_BAND[0]})",
         "print input_density",
         "",
         "* OUTPUT RANGES",
-        f"dc iswing1 0 {X1_CURRENT} {X1_CURRENT / SWING_POINTS}",
+        f"dc iswing1 0 {X1_CURRENT} {X1_CURRENT / SWING_POINTS[1]}",
         f"wrdata {files['swing1']} v(vgp)-v(vgn) v(x1p)-v(x1n)",
-        f"dc iswing2 0 {X2_CURRENT} {X2_CURRENT / SWING_POINTS}",
+        f"dc iswing2 0 {X2_CURRENT} {X2_CURRENT / SWING_POINTS[2]}",
         f"wrdata {files['swing2']} v(xint2.vg2p)-v(xint2.vg2n) v(x2p)-v(x2n)",
         ]
     lines += [".endc", ".end"]
@@ -173,6 +183,73 @@ def trim_deck(header, netlist, vdd, vcm):
               *(f"let c{trim} = imag(i(vtop{trim}))/{2 * np.pi * TEST_HZ}" for trim in range(TRIM_CODES)),
               "print " + " ".join(f"c{trim}" for trim in range(TRIM_CODES)), ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def edges_deck(header, netlist, vdd, vrefp, vrefn, vcm, files):
+    """One DAC1 unit of integ1 and one dac2_unit switched on and off into held virtual grounds.
+
+    Both virtual grounds sit on 0 V sources to vcm, so their currents are the DACs' own. The
+    other 14 DAC1 units stay at code 7, and ota1, whose inputs are held, runs open.
+    """
+    pulse = f"pulse(0 {vdd} {SEL_START} {SEL_EDGE} {SEL_EDGE} {SEL_WIDTH} 1)"
+    selected = [pulse if unit == EDGE_UNIT else (vdd if unit < BASE_UNITS else 0) for unit in range(UNITS)]
+    lines = [
+        "murdel DAC edges for the model",
+        f".include {header}",
+        f".include {netlist}",
+        "",
+        *sources.rail_lines(vdd, vrefp, vrefn, vcm, R_SUPPLY, R_REFERENCE, R_VCM),
+        "xbias ibias ib2 vdd 0 bias",
+        "vinp vinp vcm_source 0",
+        "vinn vinn vcm_source 0",
+        "vrange range_lo 0 0",
+        *(f"vsel{unit} sel{unit} 0 {level}" for unit, level in enumerate(selected)),
+        "",
+        "* DAC1 UNIT INSIDE THE CORE",
+        "vhold1p vgp vcm_source 0",
+        "vhold1n vgn vcm_source 0",
+        f"xint vinp vinn vgp vgn x1p x1n {sel_list('sel')} range_lo vrefp vrefn vcm ibias vdd 0 integ1",
+        "",
+        "* DAC2 UNIT",
+        "vhold2p vg2p vcm_source 0",
+        "vhold2n vg2n vcm_source 0",
+        f"xunit2 sel{EDGE_UNIT} vg2p vg2n vrefp vrefn 0 dac2_unit",
+        "",
+        ".options klu",
+        ".control",
+        f"tran 10p {EDGE_STOP} 0 0.5n",
+        "let dac1 = i(vhold1p) - i(vhold1n)",
+        "let dac2 = i(vhold2p) - i(vhold2n)",
+        f"wrdata {files['edges']} dac1 dac2",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def transitions(time, current):
+    """Delay of the select and the deselect edge from the select pin's mid-swing, in seconds.
+
+    Each is the charge that the current lags a step at the pin's mid-swing by, over the step.
+    """
+    select = SEL_START + SEL_EDGE / 2
+    deselect = SEL_START + SEL_EDGE + SEL_WIDTH + SEL_EDGE / 2
+
+    def mean(start, stop):
+        window = (time >= start) & (time <= stop)
+        return np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0])
+
+    def charge(start, values):
+        window = (time >= start) & (time <= start + EDGE_WINDOW)
+        return np.trapezoid(values[window], time[window])
+
+    before = mean(SEL_START - 30e-9, SEL_START - 1e-9)
+    during = mean(deselect - 60e-9, deselect - 2e-9)
+    after = mean(deselect + EDGE_WINDOW, EDGE_STOP)
+    step = during - before
+    if abs(step) < 1e-9 or abs(after - before) > 1e-3 * abs(step):
+        raise CharacteriseError("the switched DAC unit does not step and return")
+    return charge(select, during - current) / step, charge(deselect, current - before) / step
 
 
 def printed(log, names, deck):
@@ -211,19 +288,30 @@ def complex_probes(path):
     return scale, [columns[2 * i] + 1j * columns[2 * i + 1] for i in range(len(PROBES))]
 
 
-def swing(path):
-    """Output range: where the incremental gain falls to SATURATED_GAIN, on the positive side.
+def output_range(path, gain):
+    """Linear output range and gain compression of an op-amp, on the positive side.
 
-    The gain falls gradually well before that, and the loop still works there, so only the
-    saturated output is clipped. Both op-amps are symmetric, and the negative side is not swept,
-    because its saturated points cost most of the sweep's time.
+    The output range ends where the incremental gain falls to SATURATED_GAIN. Below it, each
+    segment's incremental gain as a share of the first segment's scales the AC gain, and the
+    compression is the input that this needs beyond gain's own, at each swept output. Both
+    op-amps are symmetric, and the negative side is not swept, because its saturated points
+    cost most of the sweep's time.
     """
     _, (vg, x) = read_columns(path, 2)
-    gain = np.abs(np.diff(x) / np.diff(vg))
-    saturated = np.nonzero(gain < SATURATED_GAIN)[0]
-    if saturated.size == 0 or saturated[0] == 0 or not x[saturated[0]] > 0:
+    slopes = np.diff(x) / np.diff(vg)
+    saturated = np.nonzero(np.abs(slopes) < SATURATED_GAIN)[0]
+    if (saturated.size == 0 or saturated[0] < 2 or not x[saturated[0]] > 0
+            or not np.all(np.diff(x[:saturated[0] + 1]) > 0)):
         raise CharacteriseError(f"{pathlib.Path(path).name} shows no linear range that ends in saturation")
-    return float(x[saturated[0]])
+    end = saturated[0]
+    share = np.minimum(slopes[:end] / slopes[0], 1.0)
+    extra = np.concatenate([[0.0], np.cumsum(np.diff(x[:end + 1]) * (1 / share - 1) / gain)])
+    # the sweep starts at the base state's output, on either side of zero
+    above = x[:end + 1] > 0
+    at_zero = np.interp(0.0, x[:end + 1], extra)
+    outputs = np.concatenate([[0.0], x[:end + 1][above]])
+    extra = np.concatenate([[0.0], np.maximum(extra[above] - at_zero, 0.0)])
+    return float(x[end]), outputs.tolist(), extra.tolist()
 
 
 def single_pole(frequency, gain_curve):
@@ -250,7 +338,8 @@ def characterise(folder, header, netlist, vdd, vrefp, vrefn, vcm, code, tag, lik
     like=UNCLIPPED gives them no noise and no clipping.
     """
     folder = pathlib.Path(folder)
-    files = {name: str(folder / f"{tag}_{name}.txt") for name in ("states", "test", "sweep", "swing1", "swing2")}
+    files = {name: str(folder / f"{tag}_{name}.txt")
+             for name in ("states", "test", "sweep", "swing1", "swing2", "edges")}
     nodes = guessed_nodes(netlist)
     guess_log, guess_seconds = run(folder, f"{tag}_guess", loop_deck(header, netlist, vdd, vrefp, vrefn, vcm, code,
                                                                    files))
@@ -273,6 +362,13 @@ def characterise(folder, header, netlist, vdd, vrefp, vrefn, vcm, code, tag, lik
                       for trim in range(TRIM_CODES)])
     if not np.all(cells > 0):
         raise CharacteriseError("a ctrim cell reads no capacitance")
+
+    _, edges_seconds = run(folder, f"{tag}_edges", edges_deck(header, netlist, vdd, vrefp, vrefn, vcm, files))
+    time, (dac1, dac2) = read_columns(files["edges"], 2)
+    select1, deselect1 = transitions(time, dac1)
+    select2, deselect2 = transitions(time, dac2)
+    if not all(0 <= delay < loop.PERIOD / 4 for delay in (select1, deselect1, select2, deselect2)):
+        raise CharacteriseError("a DAC edge lags its select by more than a quarter period")
 
     def at(tag_):
         return {name: values[f"{name}_{tag_}"] for name in PROBES}
@@ -322,20 +418,25 @@ def characterise(folder, header, netlist, vdd, vrefp, vrefn, vcm, code, tag, lik
     # comparator k takes refp from tap 22 - k and refn from tap 8 + k
     thresholds = [float(taps[14 - k] - taps[k]) for k in range(UNITS)]
     if like is None:
-        noise, swing1, swing2 = values["input_density"], swing(files["swing1"]), swing(files["swing2"])
+        noise = values["input_density"]
+        swing1, bend1_x, bend1_vg = output_range(files["swing1"], gain1)
+        swing2, bend2_x, bend2_vg = output_range(files["swing2"], gain2)
     else:
         noise, swing1, swing2 = like.noise_density, like.swing1, like.swing2
+        bend1_x, bend1_vg, bend2_x, bend2_vg = like.bend1_x, like.bend1_vg, like.bend2_x, like.bend2_vg
     parameters = modulator.Parameters(
         tau1=(tau1 * ratio).tolist(), lo_ratio=float(lo_ratio), units1=units1.tolist(), base1=float(base1),
-        load1=float(load1), vos1=float(vos1), gain1=gain1, ugf1_hz=ugf1, swing1=swing1,
+        load1=float(load1), vos1=float(vos1), gain1=gain1, ugf1_hz=ugf1, swing1=swing1, bend1_x=bend1_x,
+        bend1_vg=bend1_vg, bend2_x=bend2_x, bend2_vg=bend2_vg,
         tau2=(tau2 * ratio).tolist(), rho=rho, units2=float(units2), base2=float(base2), load2=float(load2),
         vos2=float(vos2), gain2=gain2, ugf2_hz=ugf2, swing2=swing2, thresholds=thresholds,
-        noise_density=noise, vref=vref)
+        noise_density=noise, vref=vref, select1=float(select1), deselect1=float(deselect1),
+        select2=float(select2), deselect2=float(deselect2))
     try:
         parameters.check()
     except ValueError as error:
         raise CharacteriseError(f"the block simulations gave a loop that the model refuses: {error}") from None
-    return parameters, seconds + cells_seconds
+    return parameters, seconds + cells_seconds + edges_seconds
 
 
 def save(parameters, path):

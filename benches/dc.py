@@ -15,7 +15,10 @@ PERIOD = loop.PERIOD
 SETTLE_CLOCKS = 16
 MEASURED_CLOCKS = 256
 MAX_STEP = 50e-9
-EDGE = 1e-9                 # clock and input edges at the pins
+# The clock buffer switching on a 1 ns pin edge doubled the Newton iterations at ff_cold, and
+# a 200 ps edge halves the dc run there. The trim procedure keeps the edge its map was made with.
+EDGE = 0.2e-9               # clock and input edges at the pins
+TRIM_EDGE = 1e-9
 STEP_DELAY = trim.STEP_DELAY
 FULL_SCALE = {0: 1.2, 1: 0.6}   # differential peak, volts, by range_lo
 
@@ -72,13 +75,13 @@ def pwl(points):
     return "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
 
 
-def input_points(levels, vcm, full_scale, sign):
+def input_points(levels, vcm, full_scale, sign, edge=EDGE):
     """Piecewise-linear pin voltage of one input side, levels in share of full scale per clock."""
     points = [(0.0, vcm + sign * levels[0] * full_scale / 2)]
     for clock in range(1, len(levels)):
         if levels[clock] != levels[clock - 1]:
             t = rising_edge(clock) + STEP_DELAY
-            points += [(t, points[-1][1]), (t + EDGE, vcm + sign * levels[clock] * full_scale / 2)]
+            points += [(t, points[-1][1]), (t + edge, vcm + sign * levels[clock] * full_scale / 2)]
     return points
 
 
@@ -86,7 +89,7 @@ def rising_edge(clock):
     return (clock + 0.5) * PERIOD
 
 
-def deck(header, netlist, vdd, vrefp, vrefn, vcm, levels, range_lo, code, output, inputs=None):
+def deck(header, netlist, vdd, vrefp, vrefn, vcm, levels, range_lo, code, output, inputs=None, edge=EDGE):
     """Whole-modulator deck over len(levels) clocks.
 
     The inputs follow levels (share of full scale, one value a clock) unless inputs gives the
@@ -99,7 +102,7 @@ def deck(header, netlist, vdd, vrefp, vrefn, vcm, levels, range_lo, code, output
     therm = " ".join(f"therm{i}" for i in range(14, -1, -1))
     trims = [(code >> bit) & 1 for bit in (3, 2, 1, 0)]
     if inputs is None:
-        inputs = tuple(pwl(input_points(levels, vcm, full_scale, sign)) for sign in (+1, -1))
+        inputs = tuple(pwl(input_points(levels, vcm, full_scale, sign, edge)) for sign in (+1, -1))
     lines = [
         "murdel whole-modulator bench",
         f".include {header}",
@@ -111,7 +114,7 @@ def deck(header, netlist, vdd, vrefp, vrefn, vcm, levels, range_lo, code, output
         *sources.rail_lines(vdd, vrefp, vrefn, vcm, R_SUPPLY, R_REFERENCE, R_VCM),
         "",
         "* CLOCK, INPUT AND STATIC PINS",
-        f"vclk clk_source 0 pulse(0 {vdd} {PERIOD / 2} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})",
+        f"vclk clk_source 0 pulse(0 {vdd} {PERIOD / 2} {edge} {edge} {PERIOD / 2 - edge} {PERIOD})",
         f"rclk clk_source clk {R_CLOCK}",
         f"vinp vinp_source 0 {inputs[0]}",
         f"rinp vinp_source vinp {R_INPUT}",
@@ -123,7 +126,7 @@ def deck(header, netlist, vdd, vrefp, vrefn, vcm, levels, range_lo, code, output
     for bit, value in zip((3, 2, 1, 0), trims):
         lines += [f"vtrim{bit} trim{bit}_source 0 {vdd * value}", f"rtrim{bit} trim{bit}_source rc_trim{bit} {R_STATIC}"]
     lines += [
-        f"vrst rst_n 0 pwl(0 0 {PERIOD / 4} 0 {PERIOD / 4 + EDGE} {vdd})",
+        f"vrst rst_n 0 pwl(0 0 {PERIOD / 4} 0 {PERIOD / 4 + edge} {vdd})",
         f"ven dwa_en 0 {vdd}",
         "",
         "* MODULATOR",
@@ -170,7 +173,7 @@ def simulate(name, text, vdd, clocks):
 def trim_deck(header, netlist, vrefp, vrefn, vcm, code, output):
     """Deck of the trim procedure at rc_trim = code, and its number of clocks."""
     levels = [trim.input_level(clock) for clock in range(trim.counted() + 1)]
-    text = deck(header, netlist, TRIM_VDD, vrefp, vrefn, vcm, levels, 0, code, output)
+    text = deck(header, netlist, TRIM_VDD, vrefp, vrefn, vcm, levels, 0, code, output, edge=TRIM_EDGE)
     return start_at_common_mode(text, vcm), len(levels)
 
 

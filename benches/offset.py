@@ -157,18 +157,15 @@ def deck(header, netlist, vdd, vrefp, vrefn, vcm):
         "xronlo ron_lo_in ron_lo_vg ron_lo_sel vdd 0 rin",
         f"vronlosel ron_lo_sel 0 {vdd}",
         "",
-        "* KLU takes a sample of the extracted core in 50 s instead of 139 s, with the same figures.",
-        ".options klu",
+        "* KLU takes each operating point of the extracted core in half the time, with the same figures.",
+        "* The core's direct Newton solve fails from any start, even from the last position's solution",
+        "* in a DC sweep. Every point ends in gmin stepping, and noopiter skips the direct attempt.",
+        ".options klu noopiter",
         "",
         ".control",
         "set num_threads=1",
-        "op",
-        "let ron_hi_ohm = (v(xronhi.bank_hi) - v(ron_hi_vg))/i(vmhi)",
-        "let ron_lo_ohm = (v(xronlo.bank_lo) - v(ron_lo_vg))/i(vmlo)",
-        "let idd_ua = -1e6*i(vvdd)",
-        "print ron_hi_ohm ron_lo_ohm idd_ua",
     ]
-    for code, start in positions():
+    for index, (code, start) in enumerate(positions()):
         chosen = selected_units(code, start)
         lines.append("")
         for unit in range(UNITS):
@@ -182,6 +179,14 @@ def deck(header, netlist, vdd, vrefp, vrefn, vcm):
             f"let out_cm_{name} = (v(outp) + v(outn))/2",
             f"print {name} ota_{name} out_diff_{name} out_cm_{name}",
         ]
+        if index == 0:
+            lines += [
+                "* The switch banks do not depend on the DAC position, so they are read once here.",
+                "let ron_hi_ohm = (v(xronhi.bank_hi) - v(ron_hi_vg))/i(vmhi)",
+                "let ron_lo_ohm = (v(xronlo.bank_lo) - v(ron_lo_vg))/i(vmlo)",
+                "let idd_ua = -1e6*i(vvdd)",
+                "print ron_hi_ohm ron_lo_ohm idd_ua",
+            ]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 

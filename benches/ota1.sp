@@ -150,6 +150,9 @@ let ix2 = (i(vip) - i(vin))/2
 let loop = -1/(1 - 1/(2*(ix1*vx2 - vx1*ix2) + vx1 + ix2))
 let mag = abs(loop)
 let phase = 180*cph(loop)/pi
+set wr_singlescale
+set wr_vecnames
+wrdata ota1_loop_gain.txt mag phase
 meas ac ugf_hz when mag=1 cross=last
 meas ac phase_deg find phase when mag=1 cross=last
 let ugf_mhz = ugf_hz/1e6

@@ -69,8 +69,8 @@ First round
        tied to vdd.
      - The driver wells of dac1_unit and dac2_unit are tied to vrefp, so the cells have no vdd
        port at all.
-     - The netlists of dac1_unit and dac2_unit. A ramp run printing the peak vrefp current is
-       not run yet and stands in ``signoff/pending``.
+     - The netlists of dac1_unit and dac2_unit, the extracted integ1 core, and ``make dac-ramp``
+       (section Supply ramp of the DAC units below).
    * - DR-7
      - medium
      - At the fast end of the trim, 57 ns of excess delay costs 5 dB, and ota2 at 4 MHz under
@@ -252,3 +252,120 @@ ff_slow_rc and the row function_crossings came from this round. No limit was eas
        the first circuit was ota1's output range"). Fixed by
        the x1 scaling (R3-5) and ota1's gain (R3-3).
      - ``make sine``, recorded in the note Tone runs on transistors at tt and ss_cold.
+
+Supply ramp of the DAC units
+----------------------------
+
+Case DR-6 asks whether the DAC drivers conduct from vrefp into vdd while the supply ramps up
+with the references already present. The driver wells of dac1_unit and dac2_unit are on vrefp
+and the units have no vdd pin, so a unit reaches vdd only through its select. In the extracted
+integ1 core every one of the 60 PMOS fingers of the 15 DAC1 units has its body on vrefp, and
+no PMOS with a source or drain on vrefp has its body on another net.
+
+The dac_ramp testbench holds vrefp at 1.3 V and vrefn at 0.1 V through 10 Ohm from t = 0 and
+ramps vdd from 0 V to the corner's supply in 1 us and in 1 ms. The selects either follow vdd
+through 100 Ohm, as a logic output on vdd that is high, or are held at 0 V. The virtual
+grounds and the integ1 inputs are held at vcm through 100 Ohm. The sign-off netlist holds
+dac1_unit only inside integ1, so the 15 DAC1 units are reached through the extracted core,
+all on one select, with ota1 held off and the hi range chosen. One dac2_unit sits beside it.
+
+We ran ``make dac-ramp`` at all seven corners (28 runs, 13 CPU-minutes). The currents below
+are the total drawn from vrefp by the 15 DAC1 units and the DAC2 unit, with the selects
+following vdd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Settled (uA)
+     - Peak, 1 us ramp (uA)
+     - Peak, 1 ms ramp (uA)
+     - Worst peak over settled
+     - vdd at the 1 us peak (V)
+     - DAC1 unit peak (uA)
+     - DAC2 unit peak (uA)
+   * - tt
+     - 15.4
+     - 97.7
+     - 30.1
+     - 6.3
+     - 0.78
+     - 6.47
+     - 1.44
+   * - ss_hot
+     - 13.2
+     - 153.1
+     - 95.4
+     - 11.6
+     - 0.78
+     - 10.18
+     - 2.35
+   * - ss_cold
+     - 14.2
+     - 76.8
+     - 14.2
+     - 5.4
+     - 0.87
+     - 5.12
+     - 1.45
+   * - ff_cold
+     - 18.3
+     - 81.4
+     - 20.7
+     - 4.4
+     - 0.80
+     - 5.37
+     - 1.05
+   * - ff_hot
+     - 17.1
+     - 455.8
+     - 445.3
+     - 26.7
+     - 0.77
+     - 30.09
+     - 5.61
+   * - ss_fast_rc
+     - 18.9
+     - 68.6
+     - 18.9
+     - 3.6
+     - 0.87
+     - 4.57
+     - 1.19
+   * - ff_slow_rc
+     - 12.8
+     - 457.5
+     - 441.8
+     - 35.8
+     - 0.77
+     - 30.21
+     - 6.24
+
+The results are:
+
+* With the selects held at 0 the vrefp current stays within 0.8 % of its settled value from
+  vdd = 0 onwards, at every corner and both ramp lengths. The 0.7 to 0.8 % at the hot corners
+  is the virtual grounds pulled down by rin's wells (below). With those wells tied to the
+  virtual ground in a scratch run of the schematic at ff_hot, the excess fell to 0.001 %.
+* No more than 0.006 nA flows from the selects into vdd in any run.
+* With the selects following vdd the peak comes while vdd, and so each select, is between
+  0.71 and 0.87 V. Both devices of each driver conduct there, so the excess flows from vrefp
+  to vrefn and not into vdd. At the fast hot corners it holds for the 1 ms ramp as well, about
+  30 uA a DAC1 unit. At ss_cold and ss_fast_rc the drivers never conduct together on the 1 ms
+  ramp, and the 1 us peaks there are mostly the charge of the unit nodes.
+
+The failure of case DR-6, vrefp current into vdd through a forward-biased driver well, is not
+present at any corner. With the selects held low the units also keep their settled current
+throughout the ramp. With the selects high during the ramp the drivers' crowbar current makes
+the peak 26 to 36 times the settled current at ff_hot and ff_slow_rc (up to 0.46 mA from
+vrefp). Either the vrefp source must supply that during power-up, or the selects must be
+held low until vdd is up. Neither is decided yet.
+
+The same runs show a separate path into vdd. rin's PMOS switches have their wells on vdd, so
+while vdd is below the virtual grounds their junctions conduct from the held virtual grounds
+and inputs into vdd: 99 to 103 uA at the hot corners, 2.95 uA at tt and 0.02 uA at the cold
+corners, with the selects in either state. It does not depend on vrefp, and it vanished in
+scratch runs of the schematic at tt and ff_hot with those wells tied to the virtual ground. In the modulator
+the virtual grounds are not held while ota1 is off and an input reaches the switches through
+its bank resistor, so the current will be smaller, but an input or vcm that is present
+before vdd does forward-bias these wells.

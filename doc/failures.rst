@@ -382,8 +382,12 @@ from a source to 22,715. The buffer driven by a 100 ps pin edge took 28,305. Res
 buffer's first or last stage changed nothing (43,548 to 45,302). The clock buffer's inverter
 chain switching on a 1 ns pin edge is what costs the extra iterations. With a 200 ps pin edge
 the 40 clocks of the whole ff_cold schematic deck took 40,423 iterations on 5,136 time points.
-The buffer works with either edge, and neither the buffer nor the benches' 1 ns pin edge is
-changed yet.
+The buffer works with either edge. The whole-modulator benches now drive the clock and input
+pins with 200 ps edges, and the ff_cold dc condition at -0.6 in the hi range took 1,125 s of
+CPU for its 273 clocks against 2,318 s in the CI run of e7ad245, with the same mean code
+(``signoff sim`` of the dc bench at that condition). The trim procedure keeps 1 ns edges,
+because its map was made with them. With 200 ps edges its ff_cold run read phases 1.3 deg
+apart from the 1 ns run and chose code 12 instead of 13.
 
 The model's characterisation stepped gmin at every operating point
 --------------------------------------------------------------------
@@ -401,6 +405,9 @@ extraction's names of ota1's inner nets, brought that sweep to 387 iterations an
 they served the ss corners only. A first run that solves the operating point alone now gives
 the node sets, and the whole characterisation takes about 80 s at tt. At ff_cold the states
 still step gmin and the characterisation takes 403 s, as the dc runs there take twice the CPU.
+Allowing 300 iterations a point (``itl2``) instead of 50 took the states sweep of ff_cold
+sample 1 of the CI run of e7ad245 from 142 s to 48 s, but that of sample 2 from 130 s to
+321 s, where the states step gmin anyway after the longer tries, so the default stays.
 
 The model clipped its states far inside the op-amps' range
 -----------------------------------------------------------
@@ -419,12 +426,47 @@ In the characterisation deck ``noise1.inoise_spectrum`` was not found once AC an
 analyses had run before the noise analysis, and the bench stopped. The density is now read
 from ``inoise_total`` of the current plot, over the 1 to 24 kHz band.
 
-The model is 6 to 9 dB more optimistic than the transistors
+The model is 4 to 6 dB more optimistic than the transistors
 -----------------------------------------------------------
 
-With the code, tone and length of the transistor tone runs the model gives 87.84 dB at tt and
-86.96 dB at ss_cold against 81.95 and 78.14 dB. It misses the transistors' HD2 and HD3 by
-15 to 20 dB and their in-band floor. This is open. The model holds each op-amp's gain constant
-up to saturation and has no voltage dependence of the input resistors and switches, and
-those are the first suspects (Error-and-noise model, The model against the transistor tone
-runs).
+With the code, tone and length of the transistor tone runs the first model gave 87.84 dB at
+tt and 86.96 dB at ss_cold against 81.95 and 78.14 dB, and missed the transistors' HD2 and
+HD3 by 15 to 20 dB. The kit's high-resistance poly has no voltage coefficient in its model,
+so the input resistors could not be the cause. A differential circuit without mismatch gives
+a second harmonic only through something that is not symmetric, and each DAC unit is not,
+because its second leg is driven from its first. A unit switched into held virtual grounds
+lags its deselect edge by 31 ps more than its select edge at tt (schematic core), and every
+unit that switches then leaves the same charge whichever way it goes. The model now takes
+both delays of a DAC1 and a DAC2 unit from a transient run, and each op-amp's compression
+from its output sweep. It gives 85.62 and 84.40 dB, with HD2 6 dB short of the
+transistors'. This is still open after three versions (Error-and-noise model, The model
+against the transistor tone runs).
+
+The noise analysis took 40 s on a failed operating point
+---------------------------------------------------------
+
+In the characterisation deck the noise analysis's own operating point failed dynamic and true
+gmin stepping and source stepping, and ngspice then found it by a transient, about 40 s at tt
+on the extracted core. The DC sweeps before it converge on the same circuit, and complete node
+sets from a solved operating point did not help. The deck now switches straight to the
+transient operating point for the noise analysis (``optran 0 0 0 100n 10u 0``) and back after
+it, which takes 8 s and gives the same density to 2e-5.
+
+The DAC units' deselect edge lagged their select edge
+------------------------------------------------------
+
+The model's DAC edge run on the extracted core showed each DAC1 unit's current lagging a
+deselect by 79 to 194 ps more than a select (tt 144, ss_cold 194, ss_hot 109, ff_cold 157,
+ff_hot 79 ps, mismatch off), and a dac2_unit by 92 to 418 ps more. Every unit that switches
+then leaves the same charge whichever way it goes, and DWA switches 15 - abs(k1 + k2 - 15)
+units a clock, so the model put HD2 at -80.5 dBc and the SNDR at 78.4 to 79.8 dB over the
+eight tt samples of the model bench. The cause is in the driver. legp is driven from sel by
+the first inverter and drives the second inverter as well as its own Ru chain and about
+57 fF of wiring. Its NMOS sees 1.7 V of gate drive from sel and its PMOS only 1.3 V, so legp
+falls much faster than it rises, and the slow rise delays the second leg too. We now size the
+first inverter so that legp rises as fast as it falls, 2 x 3.75 um PMOS and 1.75 um NMOS in
+DAC1 (from 2 x 3 um and 3 um) and a 1.68 um PMOS in DAC2 (from 0.84 um). On the redrawn core
+the DAC1 skew is -51 to +54 ps over the same corners (tt +23, ss_cold +10, ss_hot -51, ff_cold
++54, ff_hot -36) and the DAC2 skew -46 to +50 ps. The spread left is the PMOS to NMOS strength
+ratio over temperature, and driving both legs from their own matched inverters would remove
+more of it, at four more devices a unit.

@@ -12,10 +12,24 @@ each virtual ground are written times the resistance of their input path:
   vg2 + x2 = vc2 + rho R12 I2, with rho = Rz / R12.
 
 Between substeps (32 a clock) the input and both DAC currents are constant, so each substep is
-solved exactly by the matrix exponential. Each output is clipped where its op-amp saturates.
-The comparators decide on x2 at the rising edge against the ladder's thresholds, and at the
-falling edge the model's DWA (the same ``model/dwa.py`` that the RTL bench checks against)
-selects the DAC1 units and DAC2 takes the count. The input-referred noise enters as a seeded
+solved exactly by the matrix exponential. The comparators decide on x2 at the rising edge
+against the ladder's thresholds, and at the falling edge the model's DWA (the same
+``model/dwa.py`` that the RTL bench checks against) selects the units of both DACs.
+
+Two effects of the circuit are added to that linear loop:
+
+- DAC edges. A unit's current lags its select edge by one delay and its deselect edge by
+  another. The substeps in which units are still switching take each unit's current for the
+  share of the substep that it was on. The two delays are nearly equal (a DAC1 unit of the
+  extracted core lags by about 24 ns at tt, mostly in its Ru chain), and their mean only
+  delays the loop. Their difference leaves a charge of half the difference for every unit
+  that switches, whichever way, and under DWA the number that switch is 15 less
+  abs(k1 + k2 - 15) for consecutive codes k1 and k2, so it carries a second harmonic of the
+  signal. Each unit drives its second leg from its first, which is why the edges differ (see
+  the note on the DAC units' deselect edge).
+- Op-amp compression. Each op-amp needs an extra input beyond x / A0 as its output nears the
+  end of its range. It is applied as an input offset that follows the output, taken at the
+  start of each substep, and each output is clipped where its op-amp saturates. The input-referred noise enters as a seeded
 Gaussian sequence sized from the density. The noise of the clocked circuit is an estimate
 from ``.noise``, because devices are silent in a transient run.
 
@@ -38,8 +52,12 @@ DAC2 unit step and base          operating point with all 15 DAC2 units selected
 Rin C1, R12 C2 and rho           AC at 20 kHz at code 12, times each code's ctrim capacitance
 DC gain, unity-gain frequency    AC sweep of x/vg of each op-amp, 10 Hz to 1 GHz
 Offsets                          the operating point's vg less x / A0
-Output ranges                    DC sweeps of a current into each virtual ground, to the
-                                 point where the incremental gain falls to 1
+Output ranges and compression    DC sweeps of a current into each virtual ground, to the
+                                 point where the incremental gain falls to 1, each segment's
+                                 gain as a share of the first one's scaling A0
+DAC edge delays                  transient of DAC1 unit 7 in integ1 and of a dac2_unit, each
+                                 switched on and off by a 150 ps select edge into a virtual
+                                 ground held at vcm, as charge lag against an ideal step
 Input-referred noise             ``.noise`` of x1 over 1 to 24 kHz
 Thresholds                       the ladder's taps
 ================================ =========================================================
@@ -81,25 +99,31 @@ transistor run:
    make model CORNER=tt CODE=6 NOISE=0 SCHEMATIC=1
    make model CORNER=ss_cold CODE=0 NOISE=0 SCHEMATIC=1
 
-======== ===== ============= ========== ==========
-Corner   Code  Transistors   Model      Difference
-======== ===== ============= ========== ==========
-tt       6     81.95         87.84      +5.89
-ss_cold  0     78.14         86.96      +8.82
-======== ===== ============= ========== ==========
+The model has been mended twice since its first version, and each version was run the same
+way, on the DAC units' earlier driver sizes (first inverter 2 x 3 um PMOS and 3 um NMOS in
+DAC1, 0.84 um PMOS in DAC2):
 
-SNDR in dB at -3 dBFS, hi range. The model misses the 3 dB it is allowed at both corners. It
-shows neither the transistors' harmonics (HD2 -108 dBc and HD3 -101 dBc in the model against
--86.3 and -91.6 dBc at tt) nor their in-band floor, so its SNDR rows are printed but not taken
-as met. The op-amps' gain falls gradually toward the ends of their output range and the
-model holds it constant up to saturation, and the input resistors' and switches' voltage
-dependence is not in the model either. Both are where we will look next.
+======== ===== =========== ================ ================ ================
+Corner   Code  Transistors Model, linear    With DAC edges   With compression
+======== ===== =========== ================ ================ ================
+tt       6     81.95       87.84            85.38            85.62
+ss_cold  0     78.14       86.96            84.97            84.40
+======== ===== =========== ================ ================ ================
 
-With its own trim code the model gives 86.82 dB at tt with the noise left out (code 7,
-``make check-model``) and 84.55 dB with it (``make model CORNER=tt SCHEMATIC=1``), both on the
-schematic core. The characterisation took 12 s of CPU at tt on the schematic core, and on the
-extracted core 81 s at tt and 403 s at ff_cold, where every operating point
-still steps gmin.
+SNDR in dB at -3 dBFS, hi range. The harmonics of the last version are HD2 -92.4 dBc and HD3
+-104.7 dBc at tt and -87.9 and -90.5 dBc at ss_cold, against -86.3 and -91.6 dBc and -82.2 and
+-86.8 dBc on transistors. The edge delays gave the model most of its loss and the right kind
+of second harmonic, but 6 dB too little of it. One unit switched alone lags by 31 ps more on
+its deselect edge than on its select edge, where the transistors' HD2 needs about 75 ps. Seven
+units switched together lag by 28 ps more (18 ps with 20 Ohm reference sources), so the
+reference bounce does not make up the rest. The compression brings the ss_cold HD3 within 4 dB
+of the transistors' but leaves tt's 13 dB short. The model still lands 3.7 dB above the
+transistors at tt and 6.3 dB above at ss_cold, against the 3 dB allowed, so its SNDR rows are
+printed but not taken as met.
+
+With its own trim code and the resized DAC drivers the model gives 84.87 dB at tt with the
+noise left out (code 7, ``make check-model``) and 84.99 dB with it (``make model CORNER=tt
+SCHEMATIC=1``), both on the schematic core, and the characterisation took 8 s of CPU.
 
 Sign-off figures
 ----------------

@@ -71,11 +71,12 @@ proc rin_groups {side} {
     rin${side}6 nfet_01v8   0.5 0.15 vss      vss A                [list A range_lo rhi$side]]
 }
 
-# Each unit drives its two legs from vrefp/vrefn, with the PMOS wells on vrefp.
+# Each unit drives its two legs from vrefp/vrefn, with the PMOS wells on vrefp. The first
+# inverter is skewed so that legp, which also drives the second, rises as fast as it falls.
 proc driver_groups {unit} {
   return [list \
-    drv${unit}p1 pfet_01v8 3 0.15 vrefp vrefp AA [list A sel$unit legp$unit] \
-    drv${unit}n1 nfet_01v8 3 0.15 vrefn vss   A  [list A sel$unit legp$unit] \
+    drv${unit}p1 pfet_01v8 3.75 0.15 vrefp vrefp AA [list A sel$unit legp$unit] \
+    drv${unit}n1 nfet_01v8 1.75 0.15 vrefn vss   A  [list A sel$unit legp$unit] \
     drv${unit}p2 pfet_01v8 3 0.15 vrefp vrefp AA [list A legp$unit legn$unit] \
     drv${unit}n2 nfet_01v8 3 0.15 vrefn vss   A  [list A legp$unit legn$unit]]
 }

@@ -33,6 +33,8 @@ class Parameters:
     gain1: float                # ota1's DC gain, V/V
     ugf1_hz: float
     swing1: float               # ota1's linear output range, either side, V
+    bend1_x: list               # outputs at which ota1's compression is known, rising from 0, V
+    bend1_vg: list              # input that ota1 needs there beyond x / gain1, V
     tau2: list                  # R12 C2 at each trim code, s
     rho: float                  # Rz over R12
     units2: float               # step of one DAC2 unit when selected
@@ -42,9 +44,15 @@ class Parameters:
     gain2: float
     ugf2_hz: float
     swing2: float
+    bend2_x: list
+    bend2_vg: list
     thresholds: list            # comparator k trips above thresholds[k], V
     noise_density: float        # input-referred, V per root Hz
     vref: float                 # vrefp - vrefn at the DACs, V
+    select1: float              # a DAC1 unit's current lags its select edge by this, s
+    deselect1: float            # and its deselect edge by this, s
+    select2: float
+    deselect2: float
 
     def check(self):
         """Raise ValueError unless every parameter has its length, sign and order."""
@@ -64,10 +72,20 @@ class Parameters:
                 raise ValueError(f"parameter {name} must be positive")
         if self.noise_density < 0:
             raise ValueError("parameter noise_density must not be negative")
+        for name in ("select1", "deselect1", "select2", "deselect2"):
+            if not 0 <= getattr(self, name) < PERIOD / 2:
+                raise ValueError(f"parameter {name} must lie within the half period after the falling edge")
         if not (np.all(np.asarray(self.units1) < 0) and self.units2 < 0 and self.base1 > 0 and self.base2 > 0):
             raise ValueError("the DAC units must pull their virtual ground against the input")
         if not np.all(np.diff(self.thresholds) > 0):
             raise ValueError("the comparator thresholds must rise with k")
+        for stage in (1, 2):
+            outputs, extra = getattr(self, f"bend{stage}_x"), getattr(self, f"bend{stage}_vg")
+            if (not isinstance(outputs, list) or not isinstance(extra, list) or len(outputs) < 2
+                    or len(outputs) != len(extra) or outputs[0] != 0 or extra[0] != 0
+                    or not np.all(np.diff(outputs) > 0) or not np.all(np.diff(extra) >= 0)):
+                raise ValueError(f"parameters bend{stage}_x and bend{stage}_vg must be equal lists from 0, "
+                                 "with rising outputs and an extra input that never falls")
 
     def as_dict(self):
         return {field.name: getattr(self, field.name) for field in dataclasses.fields(self)}
@@ -105,10 +123,12 @@ class Parameters:
         return cls(
             tau1=tau1, lo_ratio=2.0, units1=[-2 * loop.rin * loop.vref / loop.ru1] * UNITS,
             base1=UNITS * loop.rin * loop.vref / loop.ru1, load1=1 + UNITS * loop.rin / loop.ru1, vos1=0.0,
-            gain1=IDEAL_GAIN, ugf1_hz=IDEAL_UGF_HZ, swing1=10.0, tau2=tau2, rho=loop.rz / loop.r12,
+            gain1=IDEAL_GAIN, ugf1_hz=IDEAL_UGF_HZ, swing1=10.0, bend1_x=[0.0, 10.0], bend1_vg=[0.0, 0.0],
+            bend2_x=[0.0, 10.0], bend2_vg=[0.0, 0.0], tau2=tau2, rho=loop.rz / loop.r12,
             units2=-2 * loop.r12 * loop.vref / loop.ru2, base2=UNITS * loop.r12 * loop.vref / loop.ru2,
             load2=1 + UNITS * loop.r12 / loop.ru2, vos2=0.0, gain2=IDEAL_GAIN, ugf2_hz=IDEAL_UGF_HZ, swing2=10.0,
-            thresholds=[(k - 7) * loop.lsb for k in range(UNITS)], noise_density=0.0, vref=loop.vref)
+            thresholds=[(k - 7) * loop.lsb for k in range(UNITS)], noise_density=0.0, vref=loop.vref,
+            select1=0.0, deselect1=0.0, select2=0.0, deselect2=0.0)
 
     def input_offset(self):
         """Differential input at which the loop balances at the mid code, high range, V."""
@@ -149,39 +169,69 @@ class Modulator:
         self.transition, self.drive = self._discretise()
 
     def _system(self):
-        """y' = M y + N w, with y = [x1, vg1, x2, vc2] and w = [vin, dac1, dac2, 1]."""
+        """y' = M y + N w, with y = [x1, vg1, x2, vc2] and w = [vin, dac1, dac2, 1, bend1, bend2].
+
+        bend1 and bend2 are the inputs that each op-amp's compression takes at its output.
+        """
         p = self.p
         tau1, tau2 = p.tau1[self.code], p.tau2[self.code]
         inlet = 1.0 if self.range_name == "hi" else p.lo_ratio
         g1 = p.load1 - 1 + inlet
         w1, w2 = 2 * np.pi * p.ugf1_hz, 2 * np.pi * p.ugf2_hz
         m = np.zeros((4, 4))
-        n = np.zeros((4, 4))
+        n = np.zeros((4, 6))
         # ota1
         m[0] = [-w1 / p.gain1, w1, 0, 0]
-        n[0] = [0, 0, 0, -w1 * p.vos1]
+        n[0] = [0, 0, 0, -w1 * p.vos1, -w1, 0]
         # first virtual ground: tau1 (x1' + vg1') = inlet vin + dac1 - g1 vg1
         m[1] = np.array([0, -g1 / tau1, 0, 0]) - m[0]
-        n[1] = np.array([inlet / tau1, 1 / tau1, 0, 0]) - n[0]
+        n[1] = np.array([inlet / tau1, 1 / tau1, 0, 0, 0, 0]) - n[0]
         # second virtual ground, algebraic: vg2 (1 + rho load2) = vc2 + rho (x1 + dac2) - x2
         k = 1 / (1 + p.rho * p.load2)
         vg2_y = k * np.array([p.rho, 0, -1, 1])
-        vg2_w = k * np.array([0, 0, p.rho, 0])
+        vg2_w = k * np.array([0, 0, p.rho, 0, 0, 0])
         # ota2
         m[2] = w2 * vg2_y - np.array([0, 0, w2 / p.gain2, 0])
-        n[2] = w2 * vg2_w + np.array([0, 0, 0, -w2 * p.vos2])
+        n[2] = w2 * vg2_w + np.array([0, 0, 0, -w2 * p.vos2, 0, -w2])
         # C2: tau2 vc2' = x1 + dac2 - load2 vg2
         m[3] = (np.array([1, 0, 0, 0]) - p.load2 * vg2_y) / tau2
-        n[3] = (np.array([0, 0, 1, 0]) - p.load2 * vg2_w) / tau2
+        n[3] = (np.array([0, 0, 1, 0, 0, 0]) - p.load2 * vg2_w) / tau2
         return m, n
 
     def _discretise(self):
         m, n = self._system()
-        block = np.zeros((8, 8))
+        block = np.zeros((10, 10))
         block[:4, :4] = m * self.h
         block[:4, 4:] = n * self.h
         exact = scipy.linalg.expm(block)
         return exact[:4, :4], exact[:4, 4:]
+
+    def _constant(self, dac1, dac2):
+        return self.drive[:, 1] * dac1 + self.drive[:, 2] * dac2 + self.drive[:, 3]
+
+    def _switching(self, old, new, units1):
+        """Drive over the substeps after a falling edge in which DAC units are still switching.
+
+        A unit's current turns on select seconds after the edge and off deselect seconds after
+        it, so each substep takes the share of its time that each unit was on.
+        """
+        p = self.p
+        stay, on, off = old & new, new & ~old, old & ~new
+        latest = max(p.select1, p.deselect1, p.select2, p.deselect2)
+        drives = []
+        for j in range(int(np.ceil(latest / self.h))):
+            start = j * self.h
+
+            def after(delay):
+                return min(max((start + self.h - delay) / self.h, 0.0), 1.0)
+
+            def before(delay):
+                return min(max((delay - start) / self.h, 0.0), 1.0)
+
+            dac1 = p.base1 + units1 @ stay + after(p.select1) * (units1 @ on) + before(p.deselect1) * (units1 @ off)
+            dac2 = p.base2 + p.units2 * (stay.sum() + after(p.select2) * on.sum() + before(p.deselect2) * off.sum())
+            drives.append(self._constant(dac1, dac2))
+        return drives
 
     def run(self, vin, clocks, state=None):
         """Codes of clocks rising edges, with vin(t) the differential input in volts.
@@ -201,9 +251,10 @@ class Modulator:
         units1 = np.asarray(p.units1)
         dwa = Dwa()
         y = np.zeros(4) if state is None else np.array(state, dtype=float)
-        dac1, dac2 = p.base1, p.base2
-        gain_vin = self.drive[:, 0]
-        constant = self.drive[:, 1] * dac1 + self.drive[:, 2] * dac2 + self.drive[:, 3]
+        sel = np.zeros(UNITS, dtype=bool)
+        gain_vin, bend1, bend2 = self.drive[:, 0], self.drive[:, 4], self.drive[:, 5]
+        constant = self._constant(p.base1, p.base2)
+        switching = []
         falling = SUBSTEPS // 2
         codes = np.empty(clocks, dtype=int)
         for clock in range(clocks):
@@ -211,11 +262,14 @@ class Modulator:
             codes[clock] = sum(therm)
             for step in range(SUBSTEPS):
                 if step == falling:
-                    sel = np.array(dwa.clock(therm, self.dwa_enable)[0])
-                    dac1 = p.base1 + float(sel @ units1)
-                    dac2 = p.base2 + codes[clock] * p.units2
-                    constant = self.drive[:, 1] * dac1 + self.drive[:, 2] * dac2 + self.drive[:, 3]
-                y = self.transition @ y + gain_vin * inputs[clock * SUBSTEPS + step] + constant
+                    new = np.array(dwa.clock(therm, self.dwa_enable)[0], dtype=bool)
+                    switching = self._switching(sel, new, units1)
+                    sel = new
+                    constant = self._constant(p.base1 + float(sel @ units1), p.base2 + int(sel.sum()) * p.units2)
+                drive = switching.pop(0) if switching else constant
+                y = (self.transition @ y + gain_vin * inputs[clock * SUBSTEPS + step] + drive
+                     + bend1 * np.copysign(np.interp(abs(y[0]), p.bend1_x, p.bend1_vg), y[0])
+                     + bend2 * np.copysign(np.interp(abs(y[2]), p.bend2_x, p.bend2_vg), y[2]))
                 y[0] = min(max(y[0], -p.swing1), p.swing1)
                 y[2] = min(max(y[2], -p.swing2), p.swing2)
         return codes

@@ -88,3 +88,35 @@ def test_ideal_parameters_round_trip(tmp_path):
     path = tmp_path / "parameters.json"
     path.write_text(json.dumps(modulator.Parameters.ideal().as_dict()))
     assert modulator.load(path) == modulator.Parameters.ideal()
+
+
+@pytest.mark.parametrize("select, deselect", [(0.0, 100e-12), (100e-12, 0.0)])
+def test_unequal_dac_edges_give_second_harmonic(select, deselect):
+    # Each unit that switches lags by half the skew in the same direction, and the number
+    # that switch under DWA is 15 less |k1 + k2 - 15|, whose second harmonic is 8A / (3 pi).
+    parameters = dataclasses.replace(modulator.Parameters.ideal(), select1=select, deselect1=deselect)
+    loop = modulator.Modulator(parameters, 5, "hi")
+    codes = loop.run(modulator.sine(-3, TONE_HZ, modulator.FULL_SCALE["hi"]), SETTLE + CLOCKS)
+    result = spectrum.analyse(spectrum.codes_to_fullscale(codes[SETTLE:]), CLOCK_HZ, TONE_HZ)
+    expected = 20 * np.log10(4 / (3 * np.pi) * abs(deselect - select) / modulator.PERIOD)
+    assert abs(result.hd2_dbc - expected) < 1.5
+
+
+def test_equal_dac_edges_are_a_delay():
+    parameters = dataclasses.replace(modulator.Parameters.ideal(), select1=10e-9, deselect1=10e-9)
+    assert model_sndr(parameters) > model_sndr(modulator.Parameters.ideal()) - 1.5
+
+
+def test_compression_lowers_sndr():
+    ideal = modulator.Parameters.ideal()
+    outputs = [0.0, 0.2, 0.4, 0.6]
+    bent = dataclasses.replace(ideal, swing2=0.6, bend2_x=outputs, bend2_vg=[0.0, 0.0, 0.01, 0.05])
+    assert model_sndr(bent) < model_sndr(dataclasses.replace(ideal, swing2=0.6)) - 3
+
+
+@pytest.mark.parametrize("outputs, extra", [([0.0, 0.5, 0.4], [0.0, 0.0, 0.1]), ([0.0, 0.5], [0.0, -0.1]),
+                                            ([0.1, 0.5], [0.0, 0.0]), ([0.0], [0.0])])
+def test_bad_compression_fails(outputs, extra):
+    bad = dataclasses.replace(modulator.Parameters.ideal(), bend1_x=outputs, bend1_vg=extra)
+    with pytest.raises(ValueError):
+        bad.check()

@@ -1,4 +1,5 @@
 import math
+import re
 
 import pytest
 
@@ -128,6 +129,27 @@ def test_servo_check_refuses_a_common_mode_outside_the_window():
     cms[12] = 0.95
     with pytest.raises(offset.BenchError, match="common mode"):
         offset.check_servo(servo_log([0.0] * count, cms))
+
+
+# DECK
+def bench_deck():
+    return offset.deck("header.spice", "cells.spice", 1.8, 1.3, 0.1, 0.7)
+
+
+def test_deck_solves_every_position_once_with_its_own_units():
+    blocks = bench_deck().split("\nop\n")
+    assert len(blocks) == len(offset.positions()) + 1
+    for before, after, (code, start) in zip(blocks, blocks[1:], offset.positions()):
+        levels = {int(unit): float(level) for unit, level in re.findall(r"alter vsel(\d+) dc = (\S+)", before)}
+        assert sorted(levels) == list(range(15))
+        assert {unit for unit, level in levels.items() if level == 1.8} == offset.selected_units(code, start)
+        assert {level for level in levels.values()} <= {0.0, 1.8}
+        assert after.startswith(f"let {offset.figure_name(code, start)} = v(vinp) - v(vinn)")
+
+
+def test_deck_reads_the_switch_banks_once_after_the_first_position():
+    blocks = bench_deck().split("\nop\n")
+    assert [index for index, block in enumerate(blocks) if "print ron_hi_ohm ron_lo_ohm idd_ua" in block] == [1]
 
 
 # NGSPICE LOG

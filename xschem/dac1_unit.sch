@@ -14,16 +14,16 @@ C {devices/iopin.sym} -400 -110 0 0 {name=p4 lab=vrefp}
 C {devices/iopin.sym} -400 -80 0 0 {name=p5 lab=vrefn}
 C {devices/iopin.sym} -400 -50 0 0 {name=p6 lab=vss}
 
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 W=6 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
-ad=0.87 as=1.74 pd=6.58 ps=13.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 W=7.5 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+ad=1.0875 as=2.175 pd=8.08 ps=16.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=vrefp}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=sel}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=legp}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vrefp}
-T {twice the NMOS width, so both legs see about 0.5 kOhm, which is 15 times the range switch against 15 Rin} 40 -60 0 0 0.2 0.2 {}
+T {M1 and M2 sized so that legp, which also drives the second inverter, rises as fast as it falls. At 6 and 3 um a deselect lagged a select by 79 to 194 ps and left a charge at every switching unit (HD2 under DWA).} 40 -60 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 0 120 0 0 {name=M2 W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 0 120 0 0 {name=M2 W=1.75 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.5075 as=0.5075 pd=4.08 ps=4.08 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 90 0 0 {name=l5 lab=legp}
 C {devices/lab_pin.sym} -20 120 0 0 {name=l6 lab=sel}
 C {devices/lab_pin.sym} 20 150 0 0 {name=l7 lab=vrefn}

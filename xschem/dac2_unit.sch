@@ -14,13 +14,13 @@ C {devices/iopin.sym} -400 -110 0 0 {name=p4 lab=vrefp}
 C {devices/iopin.sym} -400 -80 0 0 {name=p5 lab=vrefn}
 C {devices/iopin.sym} -400 -50 0 0 {name=p6 lab=vss}
 
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=vrefp}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=sel}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=legp}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vrefp}
-T {small drivers: about 2 kOhm against 1.2 MOhm} 40 -60 0 0 0.2 0.2 {}
+T {small drivers: about 2 kOhm against 1.2 MOhm. M1 at twice M3, so that legp rises as fast as it falls and a deselect lags as a select does (233 ps apart at tt with M1 at 0.84 um).} 40 -60 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 0 120 0 0 {name=M2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
