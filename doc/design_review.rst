@@ -269,7 +269,7 @@ grounds and the integ1 inputs are held at vcm through 100 Ohm. The sign-off netl
 dac1_unit only inside integ1, so the 15 DAC1 units are reached through the extracted core,
 all on one select, with ota1 held off and the hi range chosen. One dac2_unit sits beside it.
 
-We ran ``make dac-ramp`` at all seven corners (28 runs, 13 CPU-minutes). The currents below
+We ran ``make dac-ramp`` at all seven corners (28 runs, 13 CPU-minutes), on the DAC drivers as resized for equal select and deselect delays (the note on the DAC units' deselect edge). The currents below
 are the total drawn from vrefp by the 15 DAC1 units and the DAC2 unit, with the selects
 following vdd.
 
@@ -286,60 +286,60 @@ following vdd.
      - DAC2 unit peak (uA)
    * - tt
      - 15.4
-     - 97.7
-     - 30.1
-     - 6.3
-     - 0.78
-     - 6.47
-     - 1.44
+     - 90.6
+     - 27.2
+     - 5.9
+     - 0.81
+     - 5.94
+     - 1.50
    * - ss_hot
      - 13.2
-     - 153.1
-     - 95.4
-     - 11.6
-     - 0.78
-     - 10.18
-     - 2.35
+     - 138.9
+     - 85.6
+     - 10.5
+     - 0.81
+     - 9.22
+     - 2.52
    * - ss_cold
      - 14.2
-     - 76.8
+     - 70.9
      - 14.2
-     - 5.4
-     - 0.87
-     - 5.12
-     - 1.45
+     - 5.0
+     - 0.90
+     - 4.73
+     - 1.44
    * - ff_cold
      - 18.3
-     - 81.4
-     - 20.7
-     - 4.4
-     - 0.80
-     - 5.37
+     - 75.0
+     - 20.0
+     - 4.1
+     - 0.82
+     - 4.96
      - 1.05
    * - ff_hot
      - 17.1
-     - 455.8
-     - 445.3
-     - 26.7
-     - 0.77
-     - 30.09
-     - 5.61
+     - 424.4
+     - 414.1
+     - 24.9
+     - 0.80
+     - 27.88
+     - 6.25
    * - ss_fast_rc
      - 18.9
-     - 68.6
+     - 64.3
      - 18.9
-     - 3.6
-     - 0.87
-     - 4.57
-     - 1.19
+     - 3.4
+     - 0.90
+     - 4.29
+     - 1.20
    * - ff_slow_rc
      - 12.8
-     - 457.5
-     - 441.8
-     - 35.8
-     - 0.77
-     - 30.21
-     - 6.24
+     - 426.6
+     - 410.3
+     - 33.4
+     - 0.80
+     - 27.98
+     - 6.80
 
 The results are:
 
@@ -349,15 +349,15 @@ The results are:
   virtual ground in a scratch run of the schematic at ff_hot, the excess fell to 0.001 %.
 * No more than 0.006 nA flows from the selects into vdd in any run.
 * With the selects following vdd the peak comes while vdd, and so each select, is between
-  0.71 and 0.87 V. Both devices of each driver conduct there, so the excess flows from vrefp
+  0.74 and 0.90 V. Both devices of each driver conduct there, so the excess flows from vrefp
   to vrefn and not into vdd. At the fast hot corners it holds for the 1 ms ramp as well, about
-  30 uA a DAC1 unit. At ss_cold and ss_fast_rc the drivers never conduct together on the 1 ms
+  28 uA a DAC1 unit. At ss_cold and ss_fast_rc the drivers never conduct together on the 1 ms
   ramp, and the 1 us peaks there are mostly the charge of the unit nodes.
 
 The failure of case DR-6, vrefp current into vdd through a forward-biased driver well, is not
 present at any corner. With the selects held low the units also keep their settled current
 throughout the ramp. With the selects high during the ramp the drivers' crowbar current makes
-the peak 26 to 36 times the settled current at ff_hot and ff_slow_rc (up to 0.46 mA from
+the peak 25 to 33 times the settled current at ff_hot and ff_slow_rc (up to 0.43 mA from
 vrefp). Either the vrefp source must supply that during power-up, or the selects must be
 held low until vdd is up. Neither is decided yet.
 

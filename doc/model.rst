@@ -121,6 +121,11 @@ of the transistors' but leaves tt's 13 dB short. The model still lands 3.7 dB ab
 transistors at tt and 6.3 dB above at ss_cold, against the 3 dB allowed, so its SNDR rows are
 printed but not taken as met.
 
+With the resized DAC drivers the tt tone run on transistors gives 84.54 dB at code 6 (HD2
+-91.2 dBc, HD3 -95.1 dBc, Tone runs on transistors) and the last model 88.35 dB (HD2
+-100.6 dBc, HD3 -103.8 dBc), 3.8 dB above. The resize moved both the same way, and the model
+still shows about a third of the transistors' second harmonic.
+
 With its own trim code and the resized DAC drivers the model gives 84.87 dB at tt with the
 noise left out (code 7, ``make check-model``) and 84.99 dB with it (``make model CORNER=tt
 SCHEMATIC=1``), both on the schematic core, and the characterisation took 8 s of CPU.
@@ -128,11 +133,14 @@ SCHEMATIC=1``), both on the schematic core, and the characterisation took 8 s of
 Sign-off figures
 ----------------
 
-In the CI run of commit e7ad245 (6252 s) the model bench ran 8 fixed-seed mismatch samples at
-each of tt, ss_hot, ss_cold and ff_cold on the extracted core. The worst SNDR at -3 dBFS was
-81.83 dB in the hi range and 81.02 dB in the lo range (both ss_hot, sample 5), against 78 and
-74 dB, and one sample of 32 fell short of the 82 dB stretch target. The model chose code 7 at
-tt, 2 at ss_hot and ss_cold (3 in one ss_hot sample) and 13 at ff_cold, where the transistor
-procedure chose 6, 1, 1 and 13. The characterisation took 80 to 125 s of CPU a run, and 395 to
-445 s at ff_cold. The model's mean code lay within 0.10 % of full scale of the transistors' in
-every dc condition (row model_agreement).
+In the CI run of commit 18c0912 (7555 s) the model bench ran 8 fixed-seed mismatch samples at
+each of tt, ss_hot, ss_cold and ff_cold on the extracted core, with the resized DAC drivers.
+The worst SNDR at -3 dBFS was 81.13 dB in the hi range (ss_hot, sample 7) and 80.70 dB in the
+lo range (ss_hot, sample 5), against 78 and 74 dB. Per corner the worst hi-range figures were
+82.86 (tt), 81.13 (ss_hot), 83.27 (ss_cold) and 83.53 dB (ff_cold), and 2 samples of 32 fell
+short of the 82 dB stretch target. The model chose code 7 at tt (8 in one sample), 2 at
+ss_hot (3 in two samples), 2 at ss_cold and 13 or 14 at ff_cold, where the transistor
+procedure chose 7, 1, 1 and 13. The characterisation took 44 to 49 s of CPU a run at tt and
+ss_hot, 95 to 149 s at ss_cold and 625 to 675 s at ff_cold, where every point of the output
+sweeps steps gmin. The model's mean code lay within 0.10 % of full scale of the transistors'
+in every dc condition (row model_agreement).

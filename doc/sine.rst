@@ -25,8 +25,21 @@ tt       6     -3.00  81.95  -86.3    -91.6    1.6 h
 ss_cold  0     -3.01  78.14  -82.2    -86.8    1.5 h
 ======== ===== ====== ====== ======== ======== =========
 
-Signal in dBFS, SNDR in dB, harmonics in dBc. Both corners clear the target, ss_cold by
-0.14 dB. The procedure chose code 0 at ss_cold on the schematic, where the extracted core's
+Signal in dBFS, SNDR in dB, harmonics in dBc. These runs were made with the DAC drivers'
+earlier sizes. With the drivers resized so that a deselect lags as a select does (Failures,
+the note on the DAC units' deselect edge) and 200 ps pin edges, the same command gave:
+
+======== ===== ====== ====== ======== ======== =========
+Corner   Code  Signal SNDR   HD2      HD3      CPU time
+======== ===== ====== ====== ======== ======== =========
+tt       6     -3.00  84.54  -91.2    -95.1    2.3 h
+======== ===== ====== ====== ======== ======== =========
+
+The tt run shared the machine with a whole CI run, which accounts for part of its CPU time.
+HD2 fell by 4.9 dB and the SNDR rose by 2.6 dB.
+
+With the earlier drivers both corners cleared the target, ss_cold by 0.14 dB. The procedure
+chose code 0 at ss_cold on the schematic, where the extracted core's
 dc runs chose code 1, the code due from the part's R and C. The first circuit gave 53.1 dB at
 tt (HD3 -55.2 dBc) and 65.4 dB at ss_cold under the same conditions (Design review, third
 round), and the ideal loop model gives 87.7 dB. HD2 carries about 40 % of the in-band error
