@@ -468,7 +468,8 @@ first inverter so that legp rises as fast as it falls, 2 x 3.75 um PMOS and 1.75
 DAC1 (from 2 x 3 um and 3 um) and a 1.68 um PMOS in DAC2 (from 0.84 um). On the redrawn core
 the DAC1 skew is -51 to +54 ps over the same corners (tt +23, ss_cold +10, ss_hot -51, ff_cold
 +54, ff_hot -36) and the DAC2 skew -46 to +50 ps. The 8192-clock tt tone run on transistors
-(schematic core, code 6) rose from 81.95 to 84.54 dB, with HD2 from -86.3 to -91.2 dBc. The
+(schematic core, code 6) rose from 81.95 to 84.54 dB, with HD2 from -86.3 to -91.2 dBc, and
+the ss_cold run from 78.14 to 83.21 dB (code 1, HD2 -82.2 to -90.9 dBc). The
 narrower first NMOS changes the legs' on-resistance, and the worst offset_hi moved from -4.03
 to -4.78 mV (ss_cold, CI runs of e7ad245 and 18c0912), so its margin is now 0.22 mV. The spread left is the PMOS to NMOS strength
 ratio over temperature, and driving both legs from their own matched inverters would remove

@@ -121,10 +121,12 @@ of the transistors' but leaves tt's 13 dB short. The model still lands 3.7 dB ab
 transistors at tt and 6.3 dB above at ss_cold, against the 3 dB allowed, so its SNDR rows are
 printed but not taken as met.
 
-With the resized DAC drivers the tt tone run on transistors gives 84.54 dB at code 6 (HD2
--91.2 dBc, HD3 -95.1 dBc, Tone runs on transistors) and the last model 88.35 dB (HD2
--100.6 dBc, HD3 -103.8 dBc), 3.8 dB above. The resize moved both the same way, and the model
-still shows about a third of the transistors' second harmonic.
+With the resized DAC drivers the tone runs on transistors give 84.54 dB at tt, code 6 (HD2
+-91.2 dBc, HD3 -95.1 dBc) and 83.21 dB at ss_cold, code 1 (HD2 -90.9 dBc, HD3 -89.8 dBc, Tone
+runs on transistors). The last model gives 88.35 dB at tt (HD2 -100.6 dBc, HD3 -103.8 dBc)
+and 85.10 dB at ss_cold (HD2 -106.6 dBc, HD3 -89.7 dBc), 3.8 dB and 1.9 dB above. ss_cold now
+agrees within the 3 dB and tt does not. The model's HD3 at ss_cold matches the transistors',
+and its HD2 is still 10 to 16 dB short.
 
 With its own trim code and the resized DAC drivers the model gives 84.87 dB at tt with the
 noise left out (code 7, ``make check-model``) and 84.99 dB with it (``make model CORNER=tt

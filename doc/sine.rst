@@ -33,10 +33,12 @@ the note on the DAC units' deselect edge) and 200 ps pin edges, the same command
 Corner   Code  Signal SNDR   HD2      HD3      CPU time
 ======== ===== ====== ====== ======== ======== =========
 tt       6     -3.00  84.54  -91.2    -95.1    2.3 h
+ss_cold  1     -3.01  83.21  -90.9    -89.8    2.5 h
 ======== ===== ====== ====== ======== ======== =========
 
-The tt run shared the machine with a whole CI run, which accounts for part of its CPU time.
-HD2 fell by 4.9 dB and the SNDR rose by 2.6 dB.
+Both runs shared the machine with a whole CI run, which accounts for part of their CPU time.
+HD2 fell by 4.9 dB at tt and 8.7 dB at ss_cold, and the SNDR rose by 2.6 and 5.1 dB. The
+procedure chose code 1 at ss_cold this time, the code due from the part's R and C.
 
 With the earlier drivers both corners cleared the target, ss_cold by 0.14 dB. The procedure
 chose code 0 at ss_cold on the schematic, where the extracted core's

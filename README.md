@@ -73,7 +73,8 @@ not yet taken as met, and that miss stands in `signoff/pending` (model_sine_agre
 model's DAC edge run found that each DAC unit lagged a deselect by 79 to 194 ps more than a
 select, which cost about 6 dB under DWA, and the DAC drivers are now resized so that the
 difference is -51 to +54 ps (Failures, the note on the DAC units' deselect edge). The
-transistor tone runs of the table below were made before that change.
+tone runs of the table below were made before that change; with it they give 84.54 dB at tt
+and 83.21 dB at ss_cold (Tone runs on transistors).
 
 Other figures of the CI run of commit 88daef6 (3950 s), which no row reads:
 
