@@ -18,7 +18,7 @@ EDGE = 0.2e-9
 CLOCKS = 8
 AVERAGED = 4                # last clocks averaged
 CODE = 7                    # DAC units selected
-TRIM = 6                    # rc_trim, the code the procedure chose at tt
+TRIM = 6                    # rc_trim, the code due at tt from the part's R and C
 
 # block, rail, node of the block's own source
 RAILS = [

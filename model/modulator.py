@@ -150,9 +150,10 @@ def load(path):
 class Modulator:
     """The loop between clock edges, with each op-amp a finite-gain, single-pole amplifier.
 
-    The state is x1, the first virtual ground vg1, x2 and the voltage on C2. Between substeps
-    the input, the DAC currents and therefore the whole linear system are constant, so each
-    substep is exact. Each op-amp output is clipped at its linear range after every substep.
+    The state is x1, the first virtual ground vg1, x2 and the voltage on C2. Within a substep
+    the input and the DAC currents are constant, so the linear part of each substep is exact.
+    Each op-amp's compression is taken at the substep's start, and each output is clipped at
+    its linear range after every substep.
     """
 
     def __init__(self, parameters, code, range_name="hi", dwa_enable=True, seed=None):
