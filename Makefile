@@ -22,7 +22,7 @@ else
 $(error RANGE must be hi or lo, not '$(RANGE)')
 endif
 
-.PHONY: all netlist cosim typ corners sine transfer trim-map mc dac-ramp test layout model check-model dwa flow datasheet power clean
+.PHONY: all netlist cosim typ corners sine transfer trim-map mc dac-ramp test layout model check-model dwa flow datasheet ci-budget power clean
 
 all: netlist cosim
 
@@ -80,13 +80,18 @@ corners: netlist cosim $(CORE) $(VENV)/installed
 	signoff sim $(CONFIG) dc --at range_lo=$(RANGE_LO) $(VIEW)
 
 # TONE ON TRANSISTORS
-# N=2048 is a quick look; the record is N=8192, about two hours a corner.
+# N=2048 is a quick look; the record is N=8192. RELTOL and MAX_STEP set the simulator's tolerance
+# (default 1e-4 and 25 ns; the dc bench's 1e-3 and 50 ns moved the SNDR by 1.5 dB).
 N ?= 2048
 AMP ?= -3
 CORNER ?= tt
+RELTOL ?=
+MAX_STEP ?=
+TOLERANCES := $(if $(RELTOL),--at reltol=$(RELTOL),) $(if $(MAX_STEP),--at max_step=$(MAX_STEP),)
+TOLERANCE_SUFFIX := $(if $(RELTOL),_reltol$(RELTOL),)$(if $(MAX_STEP),_step$(MAX_STEP),)
 sine: netlist cosim $(CORE) $(VENV)/installed
 	signoff sim $(CONFIG) sine --corner $(CORNER) --at range_lo=$(RANGE_LO) --at clocks=$(N) --at amp=$(AMP) \
-		$(VIEW) -j 1 --out build/sine/$(CORNER)_$(RANGE)_$(N)$(RUN_SUFFIX)
+		$(TOLERANCES) $(VIEW) -j 1 --out build/sine/$(CORNER)_$(RANGE)_$(N)$(RUN_SUFFIX)$(TOLERANCE_SUFFIX)
 
 # DC TRANSFER
 # -0.9 to +0.9 of full scale in steps of 0.1, both ranges, about 40 CPU-minutes a run.
@@ -99,7 +104,7 @@ transfer: netlist cosim $(CORE) $(VENV)/installed
 # The map comes from transistor runs, so it is rerun after any change to the loop.
 JOBS ?= 1
 trim-map: netlist cosim $(VENV)/installed
-	$(PYTHON) -m model.trim_map --jobs $(JOBS)
+	$(PYTHON) -m tools.trim_map --jobs $(JOBS)
 
 mc: netlist $(CORE) $(VENV)/installed
 	signoff sim $(CONFIG) offset match --samples 30 $(VIEW)
@@ -161,11 +166,17 @@ RUN ?=
 MODEL ?=
 MODEL_RUN ?=
 datasheet: $(VENV)/installed
-	$(PYTHON) benches/datasheet.py --signoff '$(SIGNOFF)' --run '$(RUN)' --model '$(MODEL)' --model-run '$(MODEL_RUN)'
+	$(PYTHON) tools/datasheet.py --signoff '$(SIGNOFF)' --run '$(RUN)' --model '$(MODEL)' --model-run '$(MODEL_RUN)'
+
+# CPU TABLE OF A SIGN-OFF RUN
+# Writes the table of seconds per bench and corner into doc/ci_budget.rst, from the same
+# folders as the datasheet.
+ci-budget:
+	python3 tools/ci_budget.py --signoff '$(SIGNOFF)' --run '$(RUN)'
 
 # Mean supply current of each block at tt with the clock running, written to doc/power.csv
 power: netlist $(VENV)/installed
 	$(PYTHON) benches/power.py
 
 clean:
-	rm -rf build/xschem build/cosim build/signoff build/work build/layout build/extracted build/model build/dwa build/flow
+	rm -rf build/xschem build/cosim build/signoff build/work build/layout build/extracted build/model build/dwa build/flow build/trim_runs

@@ -1,3 +1,6 @@
+import fcntl
+import hashlib
+import json
 import os
 import pathlib
 import re
@@ -31,7 +34,9 @@ R_CLOCK = 50.0
 R_STATIC = 1e3
 
 TRIM_TEMP = 27
+BENCH_CONDITIONS = ("dc_in", "range_lo", "clocks", "amp", "reltol", "max_step")
 TRIM_VDD = 1.8
+TRIM_RUNS = ROOT / "build" / "trim_runs"
 UNIT_SEGMENT = "w=0.69 l=83.7"    # res_high_po segment that every Rin and Ru1 is made of
 UNIT_TEST_V = 1e-3
 CAP_TEST_HZ = 100e3
@@ -63,11 +68,17 @@ def environment(extra=("DC_IN",), range_lo=True):
 
 
 def trim_header(text):
-    """The corner's header moved to the trim's conditions: same process, 27 C and 1.8 V."""
+    """The corner's header moved to the trim's conditions: same process, 27 C and 1.8 V.
+
+    The title comment and the benches' own conditions, which the trim deck never reads, are
+    left out, so that every condition of one corner gives the same deck.
+    """
     text, temps = re.subn(r"(?m)^\.temp .*$", f".temp {TRIM_TEMP}", text)
     text, vdds = re.subn(r"(?m)^\.param vdd=.*$", f".param vdd={TRIM_VDD}", text)
     if temps != 1 or vdds != 1:
         raise BenchError("the header's .temp or vdd line was not found exactly once")
+    conditions = "|".join(BENCH_CONDITIONS)
+    text = re.sub(rf"(?m)^(\*.*|\.param (?:{conditions})=.*)\n", "", text)
     return text
 
 
@@ -89,11 +100,12 @@ def rising_edge(clock):
     return (clock + 0.5) * PERIOD
 
 
-def deck(header, netlist, vdd, vrefp, vrefn, vcm, levels, range_lo, code, output, inputs=None, edge=EDGE):
+def deck(header, netlist, vdd, vrefp, vrefn, vcm, levels, range_lo, code, output, inputs=None, edge=EDGE,
+         max_step=MAX_STEP, reltol=None):
     """Whole-modulator deck over len(levels) clocks.
 
     The inputs follow levels (share of full scale, one value a clock) unless inputs gives the
-    two pin sources' own SPICE values.
+    two pin sources' own SPICE values. reltol replaces the simulator's default of 1e-3.
     """
     clocks = len(levels)
     stop = rising_edge(clocks) + 0.1 * PERIOD
@@ -141,13 +153,15 @@ def deck(header, netlist, vdd, vrefp, vrefn, vcm, levels, range_lo, code, output
         "* KLU solves the extracted core's 6,600 wiring capacitors about 1.8 times faster than",
         "* the default sparse solver (a quarter of the trim run at tt: 90 s against 161 s).",
         ".options klu",
+        *([f".options reltol={reltol:g}"] if reltol is not None else []),
         "",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "save v(code3) v(code2) v(code1) v(code0) v(vdd_source) v(vrefp_source) v(vrefn_source) "
         "i(vvdd) i(vvrefp) i(vvrefn) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)",
-        f"tran 1n {stop:.6e} 0 {MAX_STEP}",
+        f"tran 1n {stop:.6e} 0 {max_step:g}",
+        "rusage all",
         f"wrdata {output} v(code3) v(code2) v(code1) v(code0) v(vdd_source) v(vrefp_source) "
         "v(vrefn_source) i(vvdd) i(vvrefp) i(vvrefn) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)",
         ".endc",
@@ -189,11 +203,56 @@ def start_at_common_mode(text, vcm):
     return text.replace("\n.control\n", f"\n{start}\n\n.control\n")
 
 
+INCLUDED = re.compile(r'(?mi)^\s*\.(?:include|inc|lib)\s+"?([^\s"]+)|simulation="([^"]+)"')
+
+
+def file_digest(path, seen=None):
+    """Hash of a file and of every file that it includes, wherever they lie."""
+    seen = set() if seen is None else seen
+    path = pathlib.Path(path).resolve()
+    if not path.is_file():
+        raise BenchError(f"{path.name}, read by a deck, is missing")
+    digest = hashlib.sha256(path.read_bytes())
+    if path.suffix != ".so" and path not in seen:
+        seen.add(path)
+        for included in (a or b for a, b in INCLUDED.findall(path.read_text(errors="replace"))):
+            digest.update(file_digest(path.parent / included, seen).encode())
+    return digest.hexdigest()
+
+
+def deck_key(text, folder):
+    """Hash of a deck with each file that it reads taken by content, not by path."""
+    for included in sorted({a or b for a, b in INCLUDED.findall(text)}, key=len, reverse=True):
+        text = text.replace(included, file_digest(pathlib.Path(folder) / included))
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
 def trim_run(header, netlist, vrefp, vrefn, vcm, code, name="trim"):
-    """Phases that the procedure reads at rc_trim = code, and the CPU time it took."""
+    """Phases that the procedure reads at rc_trim = code, the CPU time they took, and whether
+    they were read from an earlier run of the same deck.
+
+    The procedure runs at 27 C and 1.8 V, so the dc conditions of one process and passives
+    corner simulate exactly the same deck. The first run of a deck keeps its phases under
+    build/trim_runs, and a run of the same deck (the same text and included files) waits for
+    them and reads them in place of simulating it again.
+    """
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     text, clocks = trim_deck(header, netlist, vrefp, vrefn, vcm, code, f"{name}.txt")
-    _, counts, seconds = simulate(name, text, TRIM_VDD, clocks)
-    return trim.response_phases(counts), seconds
+    key = deck_key(text, folder)
+    TRIM_RUNS.mkdir(parents=True, exist_ok=True)
+    with open(TRIM_RUNS / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        kept = TRIM_RUNS / f"{key}.json"
+        if kept.is_file():
+            record = json.loads(kept.read_text())
+            (folder / f"{name}_reused.txt").write_text(f"phases read from the run in {record['folder']}\n")
+            return tuple(record["phases"]), record["cpu_s"], True
+        _, counts, seconds = simulate(name, text, TRIM_VDD, clocks)
+        phases = trim.response_phases(counts)
+        partial = kept.with_suffix(".partial")
+        partial.write_text(json.dumps({"phases": phases, "cpu_s": seconds, "folder": str(folder)}) + "\n")
+        partial.replace(kept)
+    return phases, seconds, False
 
 
 def passives(header, netlist, vdd, vcm, name):
@@ -237,14 +296,15 @@ def passives(header, netlist, vdd, vcm, name):
 def trim_search(env):
     header = pathlib.Path(env["dir"]) / "trim_header.spice"
     header.write_text(trim_header(pathlib.Path(env["header"]).read_text()))
-    phases, seconds = trim_run(header, env["netlist"], env["vrefp"], env["vrefn"], env["vcm"], trim.MEASURE_CODE)
+    phases, seconds, reused = trim_run(header, env["netlist"], env["vrefp"], env["vrefn"], env["vcm"],
+                                       trim.MEASURE_CODE)
     factor = trim.measured_factor(phases, trim.read_map())
-    return trim.choose_code(factor), phases, factor, seconds
+    return trim.choose_code(factor), phases, factor, seconds, reused
 
 
 def main():
     env = environment()
-    code, phases, factor, trim_seconds = trim_search(env)
+    code, phases, factor, trim_seconds, reused = trim_search(env)
     resistor, cells = passives(env["header"], env["netlist"], env["vdd"], env["vcm"], "passives")
     resistor_27, cells_27 = passives(pathlib.Path(env["dir"]) / "trim_header.spice", env["netlist"], TRIM_VDD,
                                      env["vcm"], "passives_27")
@@ -255,6 +315,7 @@ def main():
     print(f"trim_due_code = {trim.nearest_code([trim.loop_factor(resistor_27, c) for c in cells_27])}")
     print(f"loop_factor = {trim.loop_factor(resistor, cells[code]):.4f}")
     print(f"trim_cpu_s = {trim_seconds:.1f}")
+    print(f"trim_reused = {int(reused)}")
 
     clocks = SETTLE_CLOCKS + MEASURED_CLOCKS + 1
     levels = [env["dc_in"]] * clocks
@@ -294,6 +355,7 @@ def main():
     print(f"model_mean_code = {model_mean:.4f}")
     print(f"model_error_pct = {(model_mean - mean_code) / (loop.UNITS / 2) * 100:.4f}")
     print(f"model_cpu_s = {model_seconds:.1f}")
+    print(f"bench_cpu_s = {ngspice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

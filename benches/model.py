@@ -8,7 +8,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import characterise, dc, spectrum  # noqa: E402
+from benches import characterise, dc, ngspice, spectrum  # noqa: E402
 from model import modulator, trim  # noqa: E402
 
 TONE_HZ = 5437.5            # 29 cycles in 8192 clocks
@@ -117,6 +117,7 @@ def main():
         print(f"hd3_{range_name}_dbc = {result.hd3_dbc:.2f}")
         title = f"model, {env['corner']}, {range_name} range, {amplitude:g} dBFS, code {code}"
         spectrum.plot(result, pathlib.Path(env["dir"]) / f"spectrum_{range_name}.png", title)
+    print(f"bench_cpu_s = {ngspice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

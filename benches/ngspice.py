@@ -23,3 +23,9 @@ def run(folder, name, text):
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
     return result.returncode, log, resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+
+
+def cpu_seconds():
+    """User and system CPU seconds of this process and of every simulation it has waited for."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime

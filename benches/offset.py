@@ -18,6 +18,10 @@ SERVO_GAIN = 1e3            # differential input per volt of differential output
 RON_DRIVE = 0.3             # volts across the range switch test banks
 MAX_OUT_DIFF = 1e-3         # servo residue allowed at the op-amp outputs, volts
 OUT_CM_WINDOW = (0.55, 0.85)
+HOLD = 30e-6                # time at each DAC position, seconds
+EDGE = 1e-9                 # select edge between positions, seconds
+MAX_SETTLE = 0.1e-6         # input change allowed over the last quarter of a hold, volts
+POINTS = "offset_points.txt"
 
 # bench source impedances, ohms
 R_SUPPLY = 1.0
@@ -71,33 +75,72 @@ def offset_mv(inputs, span):
     return 1e3 * float(np.mean(errors))
 
 
-# NGSPICE OUTPUT
-def figure_name(code, start):
-    return f"vd_c{code}_s{start}"
+# HOLDS
+def hold_ends(count=None):
+    """The time at which each DAC position is read, just before the edge to the next."""
+    count = len(positions()) if count is None else count
+    return [(index + 1) * HOLD - EDGE for index in range(count)]
 
 
-def read_figures(text, names):
-    """Values printed as `name = number` for every name asked, last print winning."""
-    found = {}
-    for name, word in re.findall(r"(?m)^\s*(\w+)\s*=\s*(\S+)\s*$", text):
-        if name in names:
-            try:
-                found[name] = float(word)
-            except ValueError:
-                raise ValueError(f"{name} is printed as {word!r}, not a number") from None
-    missing = [name for name in names if name not in found]
+def select_levels(vdd):
+    """Each select's level at every position, {unit: [volts by position index]}."""
+    return {unit: [vdd if unit in selected_units(code, start) else 0.0 for code, start in positions()]
+            for unit in range(UNITS)}
+
+
+def select_steps(levels):
+    """PWL points of one select, holding each level for HOLD less EDGE and then stepping in EDGE.
+
+    Every select takes a corner at every edge, whether its level changes or not, so the hold ends
+    are breakpoints of each source and ngspice places a time point exactly on them.
+    """
+    points = [(0.0, levels[0])]
+    for index in range(1, len(levels)):
+        points += [(index * HOLD - EDGE, levels[index - 1]), (index * HOLD, levels[index])]
+    return " ".join(f"{time:.12g} {level:g}" for time, level in points)
+
+
+# TABLE OF POINTS
+def read_table(text):
+    """Columns of a wrdata file written with one scale and a header line, as {name: [values]}."""
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise ValueError("the table of points is empty")
+    names, rows = lines[0], lines[1:]
+    if any(len(row) != len(names) for row in rows):
+        raise ValueError(f"the table of points has rows that are not {len(names)} wide")
+    try:
+        columns = {name: [float(row[index]) for row in rows] for index, name in enumerate(names)}
+    except ValueError as error:
+        raise ValueError(f"the table of points holds a word that is not a number ({error})") from None
+    if not all(math.isfinite(value) for values in columns.values() for value in values):
+        raise ValueError("the table of points holds a value that is not finite")
+    return columns
+
+
+def settled_values(table, names, ends=None):
+    """Each named column at every hold end, and its largest change over the last quarter of a hold."""
+    ends = hold_ends() if ends is None else ends
+    if "time" not in table:
+        raise ValueError("the table of points has no time column")
+    missing = [name for name in names if name not in table]
     if missing:
-        raise ValueError(f"no value for {', '.join(missing[:4])}{' ...' if len(missing) > 4 else ''}")
-    bad = [name for name in names if not math.isfinite(found[name])]
-    if bad:
-        raise ValueError(f"{', '.join(bad)} is not finite")
-    return found
-
-
-def read_inputs(text):
-    names = [figure_name(code, start) for code, start in positions()]
-    values = read_figures(text, names)
-    return {(code, start): values[figure_name(code, start)] for code, start in positions()}
+        raise ValueError(f"the table of points has no column {', '.join(missing)}")
+    times = np.asarray(table["time"])
+    if np.any(np.diff(times) <= 0):
+        raise ValueError("the times in the table of points do not rise")
+    columns = {name: np.asarray(table[name]) for name in names}
+    values = {name: [] for name in names}
+    moves = {name: 0.0 for name in names}
+    for end in ends:
+        row = int(np.argmin(np.abs(times - end)))
+        if abs(times[row] - end) > 0.01 * EDGE:
+            raise ValueError(f"no time point at {1e6 * end:.3f} us, the end of a hold")
+        for name, column in columns.items():
+            earlier = float(np.interp(end - HOLD / 4, times, column))
+            values[name].append(float(column[row]))
+            moves[name] = max(moves[name], abs(float(column[row]) - earlier))
+    return values, moves
 
 
 # DECK
@@ -135,9 +178,15 @@ def deck(header, netlist, vdd, vrefp, vrefn, vcm):
         f"rinn vinn_source vinn {R_INPUT}",
         f"vrange range_source 0 0",
         f"rrange range_source range_lo {R_STATIC}",
+        "",
+        "* DAC POSITIONS",
+        "* Every select steps through the rotation together, one position per hold. The edges are kept",
+        "* at 1 ns because at ff_cold edges of 10 ns and more made the transient reject time steps and",
+        "* take 1.8 times the iterations or more.",
     ]
-    for unit in range(UNITS):
-        lines += [f"vsel{unit} sel{unit}_source 0 0", f"rsel{unit} sel{unit}_source sel{unit} {R_STATIC}"]
+    for unit, levels in select_levels(vdd).items():
+        lines += [f"vsel{unit} sel{unit}_source 0 pwl({select_steps(levels)})",
+                  f"rsel{unit} sel{unit}_source sel{unit} {R_STATIC}"]
     lines += [
         "",
         "* FIRST INTEGRATOR",
@@ -157,37 +206,30 @@ def deck(header, netlist, vdd, vrefp, vrefn, vcm):
         "xronlo ron_lo_in ron_lo_vg ron_lo_sel vdd 0 rin",
         f"vronlosel ron_lo_sel 0 {vdd}",
         "",
-        "* KLU takes each operating point of the extracted core in half the time, with the same figures.",
-        "* The core's direct Newton solve fails from any start, even from the last position's solution",
-        "* in a DC sweep. Every point ends in gmin stepping, and noopiter skips the direct attempt.",
+        "* KLU takes the run in half the time, with the same figures. The core's direct Newton solve",
+        "* fails from any start, so noopiter sends the initial operating point straight to gmin stepping.",
         ".options klu noopiter",
+        "* One transient carries the solution from each position to the next, because an operating",
+        "* point at every position stepped gmin again (about 900 Newton iterations each). Only the",
+        "* settled end of each hold is read. The trapezoidal rule took 18 times the iterations, so Gear",
+        "* is used, and trtol=1e9 lets the step double after each edge, which halves the iterations.",
+        ".options method=gear trtol=1e9",
         "",
         ".control",
         "set num_threads=1",
+        f"tran {HOLD / 4:g} {hold_ends()[-1]:.12g} 0 {HOLD / 4:g}",
+        "let vd = v(vinp) - v(vinn)",
+        "let ota_vd = v(vgp) - v(vgn)",
+        "let out_diff = v(outp) - v(outn)",
+        "let out_cm = (v(outp) + v(outn))/2",
+        "let ron_hi = (v(xronhi.bank_hi) - v(ron_hi_vg))/i(vmhi)",
+        "let ron_lo = (v(xronlo.bank_lo) - v(ron_lo_vg))/i(vmlo)",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {POINTS} vd ota_vd out_diff out_cm ron_hi ron_lo",
+        ".endc",
+        ".end",
     ]
-    for index, (code, start) in enumerate(positions()):
-        chosen = selected_units(code, start)
-        lines.append("")
-        for unit in range(UNITS):
-            lines.append(f"alter vsel{unit} dc = {vdd if unit in chosen else 0}")
-        name = figure_name(code, start)
-        lines += [
-            "op",
-            f"let {name} = v(vinp) - v(vinn)",
-            f"let ota_{name} = v(vgp) - v(vgn)",
-            f"let out_diff_{name} = v(outp) - v(outn)",
-            f"let out_cm_{name} = (v(outp) + v(outn))/2",
-            f"print {name} ota_{name} out_diff_{name} out_cm_{name}",
-        ]
-        if index == 0:
-            lines += [
-                "* The switch banks do not depend on the DAC position, so they are read once here.",
-                "let ron_hi_ohm = (v(xronhi.bank_hi) - v(ron_hi_vg))/i(vmhi)",
-                "let ron_lo_ohm = (v(xronlo.bank_lo) - v(ron_lo_vg))/i(vmlo)",
-                "let idd_ua = -1e6*i(vvdd)",
-                "print ron_hi_ohm ron_lo_ohm idd_ua",
-            ]
-    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -198,7 +240,7 @@ def failed_line(log):
     only a point that ngspice gave up on counts. The servo check catches a wrong one.
     """
     found = re.search(r"(?mi)^.*(error|no convergence|iteration limit|singular matrix|simulation interrupted"
-                      r"|aborted|transient op).*$", log)
+                      r"|aborted|transient op|timestep too small).*$", log)
     return found.group(0).strip() if found else None
 
 
@@ -211,12 +253,10 @@ def simulate(text):
     return log, seconds
 
 
-def check_servo(log):
+# CHECKS
+def check_servo(diffs, cms):
     """Refuse a run whose servo did not settle, because its inputs would not balance the DAC."""
-    names = [f"out_{kind}_{figure_name(code, start)}" for kind in ("diff", "cm") for code, start in positions()]
-    values = read_figures(log, names)
-    worst_diff = max(abs(values[name]) for name in names if name.startswith("out_diff"))
-    cms = [values[name] for name in names if name.startswith("out_cm")]
+    worst_diff = max(abs(value) for value in diffs)
     if worst_diff > MAX_OUT_DIFF:
         raise BenchError(f"servo left {1e3 * worst_diff:.2f} mV across the op-amp outputs")
     if min(cms) < OUT_CM_WINDOW[0] or max(cms) > OUT_CM_WINDOW[1]:
@@ -224,20 +264,31 @@ def check_servo(log):
     return worst_diff, float(np.mean(cms))
 
 
+def check_settled(moves):
+    """Refuse a run in which a position was read before the loop had settled."""
+    if moves["vd"] > MAX_SETTLE:
+        raise BenchError(f"the input still moved {1e6 * moves['vd']:.3f} uV over the last quarter of a hold")
+
+
 def main():
     env = environment()
-    log, seconds = simulate(deck(env["header"], env["netlist"], env["vdd"], env["vrefp"], env["vrefn"], env["vcm"]))
-    inputs = read_inputs(log)
-    ota = read_figures(log, [f"ota_{figure_name(code, start)}" for code, start in positions()])
-    ron = read_figures(log, ["ron_hi_ohm", "ron_lo_ohm", "idd_ua"])
-    worst_diff, out_cm = check_servo(log)
+    points = pathlib.Path(env["dir"]) / POINTS
+    points.unlink(missing_ok=True)
+    _, seconds = simulate(deck(env["header"], env["netlist"], env["vdd"], env["vrefp"], env["vrefn"], env["vcm"]))
+
+    names = ["vd", "ota_vd", "out_diff", "out_cm", "ron_hi", "ron_lo"]
+    values, moves = settled_values(read_table(points.read_text()), names)
+    check_settled(moves)
+    worst_diff, out_cm = check_servo(values["out_diff"], values["out_cm"])
+    inputs = dict(zip(positions(), values["vd"]))
     print(f"offset_mv = {offset_mv(inputs, env['vrefp'] - env['vrefn']):.4f}")
-    print(f"ota_offset_mv = {1e3 * float(np.mean(list(ota.values()))):.4f}")
-    print(f"ron_hi_ohm = {ron['ron_hi_ohm']:.2f}")
-    print(f"ron_lo_ohm = {ron['ron_lo_ohm']:.2f}")
+    print(f"ota_offset_mv = {1e3 * float(np.mean(values['ota_vd'])):.4f}")
+    print(f"ron_hi_ohm = {values['ron_hi'][0]:.2f}")
+    print(f"ron_lo_ohm = {values['ron_lo'][0]:.2f}")
     print(f"out_cm_mv = {1e3 * out_cm:.1f}")
     print(f"servo_residue_uv = {1e6 * worst_diff:.2f}")
     print(f"offset_cpu_s = {seconds:.2f}")
+    print(f"bench_cpu_s = {ngspice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

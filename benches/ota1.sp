@@ -115,15 +115,21 @@ chold2 xint.xota.vc2 0 1e-18
 * The default sparse solver stays: with KLU the servo latched ota1 off at ss_cold.
 
 * STARTING GUESS
-* Every analysis solves the operating point again, and on the extracted core each took up to
-* a minute of gmin and source stepping. These node sets lie near the balanced point at ss_cold.
-* With them a whole run of the extracted core took about 30 s at ss_cold and ss_fast_rc, and
-* its figures matched those without them.
+* Every analysis solves the operating point again, and on the extracted core each one that
+* misses falls back to gmin stepping. These node sets lie near the balanced point at ss_cold,
+* and they put every operating point within about 50 Newton iterations at all seven corners.
+* vc1 hangs from vdd by a diode-connected PMOS, so it is set from vdd. At 1.98 V every
+* operating point stepped gmin until the selected DAC1 legs and the strobe were set as well.
+* Each node set costs time in every operating point, so only those that help are kept.
 .nodeset v(servo_dc)=-0.08 v(outp)=0.71 v(outn)=0.71 v(op)=0.71 v(on)=0.71 v(vgp)=0.70 v(vgn)=0.70
 .nodeset v(xint.xota.xp)=0.70 v(xint.xota.xn)=0.70 v(xint.xota.cp)=0.33 v(xint.xota.cn)=0.33
-.nodeset v(xint.xota.fp)=0.15 v(xint.xota.fn)=0.15 v(xint.xota.vc1)=0.46 v(xint.xota.vc2)=0.70
+.nodeset v(xint.xota.fp)=0.15 v(xint.xota.fn)=0.15 v(xint.xota.vc1)={vdd-1.16} v(xint.xota.vc2)=0.70
 .nodeset v(xint.xota.dc1)=0.72 v(xint.xota.dc2)=0.69 v(xint.xota.vbn)=0.92
 .nodeset v(x2p)=0.70 v(x2n)=0.70 v(xint2.vg2p)=0.70 v(xint2.vg2n)=0.70
+
+* Selected DAC1 units and the clock held low
+.nodeset v(xint.xdac0.legp)={vrefn} v(xint.xdac1.legp)={vrefn} v(xint.xdac2.legp)={vrefn} v(xint.xdac3.legp)={vrefn}
+.nodeset v(xint.xdac4.legp)={vrefn} v(xint.xdac5.legp)={vrefn} v(xint.xdac6.legp)={vrefn} v(xq.strobe)=0
 
 .control
 set num_threads=1

@@ -8,7 +8,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import ngspice  # noqa: E402
-from model import trim_map  # noqa: E402
+from tools import trim_map  # noqa: E402
 
 WORK = ROOT / "build" / "work" / "power"
 OUTPUT = ROOT / "doc" / "power.csv"

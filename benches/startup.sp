@@ -1,10 +1,9 @@
 bias start-up after a supply ramp, with both op-amp loads
 
 * SUPPLIES
-vsup vdd_src 0 pwl(0 0 {ramp} {vdd})
+* The DC value is the settled supply, for the operating point after the ramp.
+vsup vdd_src 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 rsup vdd_src vdd 1
-vlive vddl_src 0 {vdd}
-rlive vddl_src vddl 1
 vcmr vcm_src 0 {vcm}
 rcm vcm_src vcm 100
 vrp vrefp_src 0 {vrefp}
@@ -21,19 +20,13 @@ vm2 ib2 ib2s 0
 xint1 vcm vcm vg1p vg1n o1p o1n 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vrefp vrefn vcm ib1 vdd 0 integ1
 xota2 vcm vcm o2p o2n vcm ib2 vdd 0 ota2
 
-* LIVE COPY ON A DC SUPPLY
-* Its operating point is the final value. The nodeset puts the core in its running state, so the
-* value holds even when the start-up circuit is broken.
-xbiasl ib1ls ib2ls vddl 0 bias
-vml1 ib1l ib1ls 0
-vml2 ib2l ib2ls 0
-xintl1 vcm vcm vgl1p vgl1n ol1p ol1n 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vrefp vrefn vcm ib1l vddl 0 integ1
-xotal2 vcm vcm ol2p ol2n vcm ib2l vddl 0 ota2
-.nodeset v(xbiasl.vbn)=0.75 v(xbiasl.vbp)=0.6
+* FINAL VALUE
+* The same circuit's operating point on the settled supply, after the ramp. The nodeset puts the
+* core in its running state, so the value holds even when the start-up circuit is broken. A
+* live copy beside the ramped one cost half of every run.
+.nodeset v(xbias.vbn)=0.75 v(xbias.vbp)=0.6
 
-* RAMP LENGTH FOR THE POST SCRIPT
-vramp ramp_len 0 {ramp}
-rramp ramp_len 0 1k
+.csparam ramp_len = {ramp}
 
 * STARTING STATE
 .ic v(xbias.vbn)={init*vdd} v(xbias.vbp)={init*vdd} v(xbias.src)={init*vdd} v(xbias.st)={init*vdd}
@@ -44,19 +37,19 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 
-op
-let i_live1 = i(vml1)
-let i_live2 = i(vml2)
-let ramp_end = v(ramp_len)
-wrdata live.txt i_live1 i_live2 ramp_end
-
 * The step may grow to 2.2 us over the long ramp. Error control still shortens it wherever the
 * bias moves, and the ramp's end is a breakpoint.
-let stop = v(ramp_len) + 100u
-let tmax = 0.2u + v(ramp_len)/500
+let stop = ramp_len + 100u
+let tmax = 0.2u + ramp_len/500
 tran 0.1u $&stop 0 $&tmax uic
 let ib1 = i(vm1)
 let ib2 = i(vm2)
 wrdata startup.txt ib1 ib2 v(vdd)
+
+op
+let i_live1 = i(vm1)
+let i_live2 = i(vm2)
+let ramp_end = ramp_len
+wrdata live.txt i_live1 i_live2 ramp_end
 .endc
 .end

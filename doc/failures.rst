@@ -474,3 +474,42 @@ narrower first NMOS changes the legs' on-resistance, and the worst offset_hi mov
 to -4.78 mV (ss_cold, CI runs of e7ad245 and 18c0912), so its margin is now 0.22 mV. The spread left is the PMOS to NMOS strength
 ratio over temperature, and driving both legs from their own matched inverters would remove
 more of it, at four more devices a unit.
+
+The ota1 bench stepped gmin at 1.98 V
+-------------------------------------
+
+The node sets above were taken at ss_cold. At ff_cold and ff_slow_rc every one of the run's 10
+operating points still failed Newton and stepped gmin (900 to 1,600 iterations each, 125 to
+169 s of CPU a run, and 691 s in a loaded CI run). ota1's vc1 hangs from vdd through a
+diode-connected PMOS, so its fixed guess of 0.46 V was 0.36 V off at 1.98 V. Even exact values
+on every op-amp and bias node failed until the selected DAC1 legs and the quantizer's strobe,
+which sit at a rail, were set as well. The deck now sets vc1 from vdd and sets those nodes.
+Every operating point converges directly in 19 to 53 iterations, and a corner takes 13 to 20 s
+of CPU with the same figures (phase margins within 0.004 deg, ugf within 0.006 %). Node sets on
+every DAC leg and the whole clock chain doubled the load time, so only these are kept.
+
+The characterisation's operating points step gmin at ff_cold
+--------------------------------------------------------------
+
+On the extracted core at ff_cold every DC operating point of the characterisation's loop deck
+steps gmin (1,200 to 3,400 iterations each), even a 1 pA step from a solved point, so one
+characterisation takes 520 to 590 s of CPU. A higher iteration limit (``itl2=400``), KLU, a
+shunt conductance (``gshunt=1e-14``), a looser abstol and plain behavioural sources in place of
+the polynomial ones all left it there, and the device or node behind it is not found. Reading
+the output ranges from a held current staircase in a transient, with the closure inductors
+replaced by 0 V sources, took that part from about 320 s to 7 to 19 s and the characterisation
+to 211 to 251 s. The ranges agreed within 0.007 %, but ota2's compression tables moved by up to
+12 % on values of a few microvolts at tt, and with them the model's SNDR by up to 0.9 dB a
+sample and its dc mean code by one count at two samples. The model's tone figures move as much
+for a 1 ppm change of ota1's offset, yet that is more than a tenth of the rows' margins, so the
+staircase was not kept. The states sweep and the AC operating points at ff_cold stay open.
+
+The tone runs' tolerance hid 1.5 dB of distortion
+-------------------------------------------------
+
+The tone bench took the dc bench's tolerance, ngspice's default reltol of 1e-3 and a 50 ns
+maximum step. At tt over 2048 clocks on the core's schematic it gave 79.24 dB, and with
+reltol 1e-4 and a 25 ns step 77.72 dB, HD3 rising from -87.8 to -83.9 dBc (Tone runs on
+transistors, the simulator's own floor). The tone bench now defaults to the tighter setting,
+which doubles its CPU time. The dc bench keeps the default. Its mean codes were not run at the
+tighter setting.

@@ -55,3 +55,30 @@ map before it, gave 77.4 dB (HD2 -81.1 dBc, HD3 -86.9 dBc).
 .. image:: sine_tt.png
 
 .. image:: sine_ss_cold.png
+
+The simulator's own floor
+-------------------------
+
+The runs above used the dc bench's tolerance, ngspice's default reltol of 1e-3 and a 50 ns
+maximum step. We ran the same 2048-clock tone at tt on the core's schematic twice, once as it
+was and once tighter:
+
+.. code-block:: sh
+
+   make sine N=2048 SCHEMATIC=1 RELTOL=1e-3 MAX_STEP=50e-9
+   make sine N=2048 SCHEMATIC=1 RELTOL=1e-4 MAX_STEP=25e-9
+
+============== ===== ====== ====== ======== ======== =========
+Setting        Code  Signal SNDR   HD2      HD3      CPU time
+============== ===== ====== ====== ======== ======== =========
+1e-3, 50 ns    6     -3.00  79.24  -83.06   -87.82   1,396 s
+1e-4, 25 ns    6     -3.00  77.72  -82.98   -83.90   2,875 s
+============== ===== ====== ====== ======== ======== =========
+
+The first run was made while the bench still defaulted to the looser setting, as ``make sine
+N=2048 SCHEMATIC=1``, and the first line above now gives the same deck with an ``.options``
+line that restates ngspice's default. The two runs shared the machine with three other
+simulations. The tighter setting loses 1.5 dB, nearly all of it in HD3, so the looser setting
+understates the distortion, and the tone bench now defaults to reltol 1e-4 and a 25 ns step.
+The 8192-clock runs in the tables above were made with the looser setting and must be made
+again with the tighter one.

@@ -1,3 +1,4 @@
+import bisect
 import dataclasses
 import json
 import pathlib
@@ -234,10 +235,29 @@ class Modulator:
             drives.append(self._constant(dac1, dac2))
         return drives
 
+    def _clock_drives(self, old, new):
+        """Drive of each substep of a clock whose falling edge changes the selection from old to new.
+
+        The drives depend on nothing else, so run works them out once for each pair that it meets.
+        """
+        p = self.p
+        units1 = np.asarray(p.units1)
+        old, new = np.array(old, dtype=bool), np.array(new, dtype=bool)
+        falling = SUBSTEPS // 2
+        switching = self._switching(old, new, units1)
+        if len(switching) > SUBSTEPS - falling:
+            raise ValueError("the DAC edge delays must lie within the half period after the falling edge")
+        before = self._constant(p.base1 + float(old @ units1), p.base2 + int(old.sum()) * p.units2)
+        after = self._constant(p.base1 + float(new @ units1), p.base2 + int(new.sum()) * p.units2)
+        drives = [before] * falling + switching + [after] * (SUBSTEPS - falling - len(switching))
+        return [tuple(drive.tolist()) for drive in drives]
+
     def run(self, vin, clocks, state=None):
         """Codes of clocks rising edges, with vin(t) the differential input in volts.
 
-        vin is called once with the midpoints of every substep and returns an array.
+        vin is called once with the midpoints of every substep and returns an array. Each
+        substep takes y to A y + B w, with A and B from _discretise and w held at the substep's
+        input, its DAC drive and the compression of x1 and x2 at its start.
         """
         if not isinstance(clocks, int) or clocks < 1:
             raise ValueError(f"clocks must be a positive whole number, not {clocks!r}")
@@ -248,32 +268,81 @@ class Modulator:
             raise ValueError("vin must give one finite value for every substep")
         if self.rng is not None and p.noise_density > 0:
             inputs = inputs + self.rng.normal(0.0, p.noise_density / np.sqrt(2 * self.h), inputs.shape)
-        thresholds = np.asarray(p.thresholds)
-        units1 = np.asarray(p.units1)
+        inputs = inputs.tolist()
+
+        # A and the columns of B
+        (a00, a01, a02, a03), (a10, a11, a12, a13), (a20, a21, a22, a23), (a30, a31, a32, a33) = \
+            self.transition.tolist()
+        g0, g1, g2, g3 = self.drive[:, 0].tolist()
+        e0, e1, e2, e3 = self.drive[:, 4].tolist()
+        f0, f1, f2, f3 = self.drive[:, 5].tolist()
+        bend1, quiet1 = _compression(p.bend1_x, p.bend1_vg)
+        bend2, quiet2 = _compression(p.bend2_x, p.bend2_vg)
+        swing1, swing2 = float(p.swing1), float(p.swing2)
+        thresholds = [float(threshold) for threshold in p.thresholds]
+
         dwa = Dwa()
-        y = np.zeros(4) if state is None else np.array(state, dtype=float)
-        sel = np.zeros(UNITS, dtype=bool)
-        gain_vin, bend1, bend2 = self.drive[:, 0], self.drive[:, 4], self.drive[:, 5]
-        constant = self._constant(p.base1, p.base2)
-        switching = []
-        falling = SUBSTEPS // 2
+        y0, y1, y2, y3 = (0.0,) * 4 if state is None else (float(value) for value in state)
+        sel = (0,) * UNITS
+        schedules = {}
         codes = np.empty(clocks, dtype=int)
         for clock in range(clocks):
-            therm = [int(y[2] > threshold) for threshold in thresholds]
+            therm = [int(y2 > threshold) for threshold in thresholds]
             codes[clock] = sum(therm)
-            for step in range(SUBSTEPS):
-                if step == falling:
-                    new = np.array(dwa.clock(therm, self.dwa_enable)[0], dtype=bool)
-                    switching = self._switching(sel, new, units1)
-                    sel = new
-                    constant = self._constant(p.base1 + float(sel @ units1), p.base2 + int(sel.sum()) * p.units2)
-                drive = switching.pop(0) if switching else constant
-                y = (self.transition @ y + gain_vin * inputs[clock * SUBSTEPS + step] + drive
-                     + bend1 * np.copysign(np.interp(abs(y[0]), p.bend1_x, p.bend1_vg), y[0])
-                     + bend2 * np.copysign(np.interp(abs(y[2]), p.bend2_x, p.bend2_vg), y[2]))
-                y[0] = min(max(y[0], -p.swing1), p.swing1)
-                y[2] = min(max(y[2], -p.swing2), p.swing2)
+
+            # DAC drives, the selection changing at the falling edge
+            new = tuple(dwa.clock(therm, self.dwa_enable)[0])
+            key = (sel, new)
+            if key not in schedules:
+                schedules[key] = self._clock_drives(sel, new)
+            sel = new
+
+            start = clock * SUBSTEPS
+            for u, (d0, d1, d2, d3) in zip(inputs[start:start + SUBSTEPS], schedules[key]):
+                c1 = bend1(y0) if abs(y0) > quiet1 else 0.0
+                c2 = bend2(y2) if abs(y2) > quiet2 else 0.0
+
+                # The products are summed in even and odd pairs, the order in which OpenBLAS
+                # forms A @ y, so that the codes match those of the matrix form of this update.
+                y0, y1, y2, y3 = (
+                    (a00 * y0 + a02 * y2) + (a01 * y1 + a03 * y3) + g0 * u + d0 + e0 * c1 + f0 * c2,
+                    (a10 * y0 + a12 * y2) + (a11 * y1 + a13 * y3) + g1 * u + d1 + e1 * c1 + f1 * c2,
+                    (a20 * y0 + a22 * y2) + (a21 * y1 + a23 * y3) + g2 * u + d2 + e2 * c1 + f2 * c2,
+                    (a30 * y0 + a32 * y2) + (a31 * y1 + a33 * y3) + g3 * u + d3 + e3 * c1 + f3 * c2)
+
+                # output clipping
+                if y0 > swing1:
+                    y0 = swing1
+                elif y0 < -swing1:
+                    y0 = -swing1
+                if y2 > swing2:
+                    y2 = swing2
+                elif y2 < -swing2:
+                    y2 = -swing2
         return codes
+
+
+def _compression(outputs, extra):
+    """Extra input that an op-amp needs at output x, signed as x, and the largest |x| that needs none.
+
+    The extra input is interpolated between the given points as np.interp does, to its last bit.
+    """
+    outputs, extra = [float(value) for value in outputs], [float(value) for value in extra]
+    slopes = [(extra[k + 1] - extra[k]) / (outputs[k + 1] - outputs[k]) for k in range(len(outputs) - 1)]
+    quiet = 0
+    while quiet + 1 < len(extra) and extra[quiet + 1] == 0:
+        quiet += 1
+    last, top = outputs[-1], extra[-1]
+
+    def bend(x):
+        size = abs(x)
+        if size >= last:
+            value = top
+        else:
+            k = bisect.bisect_right(outputs, size) - 1
+            value = extra[k] if outputs[k] == size else slopes[k] * (size - outputs[k]) + extra[k]
+        return value if x > 0 else -value
+    return bend, outputs[quiet]
 
 
 # MEASUREMENTS

@@ -3,8 +3,8 @@ import sys
 
 import pytest
 
-from benches import datasheet
-from benches.datasheet import DatasheetError, Value
+from tools import datasheet
+from tools.datasheet import DatasheetError, Value
 
 CORNERS = ["tt", "ss_hot", "ff_cold"]
 HEADER = "row,where,value,unit,netlist\n"

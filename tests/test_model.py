@@ -3,9 +3,11 @@ import json
 
 import numpy as np
 import pytest
+import scipy.linalg
 
 from benches import spectrum
 from model import modulator
+from model.dwa import Dwa
 
 CLOCK_HZ = 1 / modulator.PERIOD
 TONE_HZ = 5437.5
@@ -120,3 +122,65 @@ def test_bad_compression_fails(outputs, extra):
     bad = dataclasses.replace(modulator.Parameters.ideal(), bend1_x=outputs, bend1_vg=extra)
     with pytest.raises(ValueError):
         bad.check()
+
+
+def stepwise_codes(parameters, vin, clocks):
+    """The loop advanced one substep at a time, with the whole input vector of each substep."""
+    loop = modulator.Modulator(parameters, 5, "hi")
+    m, n = loop._system()
+    h, falling = loop.h, modulator.SUBSTEPS // 2
+    block = np.zeros((10, 10))
+    block[:4, :4] = m * h
+    block[:4, 4:] = n * h
+    exact = scipy.linalg.expm(block)
+    transition, drive = exact[:4, :4], exact[:4, 4:]
+    units1 = np.asarray(parameters.units1)
+    inputs = vin((np.arange(clocks * modulator.SUBSTEPS) + 0.5) * h)
+    dwa = Dwa()
+    y = np.zeros(4)
+    old = new = np.zeros(modulator.UNITS)
+    codes = []
+    for clock in range(clocks):
+        therm = [int(y[2] > threshold) for threshold in parameters.thresholds]
+        codes.append(sum(therm))
+        for step in range(modulator.SUBSTEPS):
+            if step == falling:
+                new = np.array(dwa.clock(therm, True)[0], dtype=float)
+
+            # share of the substep that each unit conducts
+            if step < falling:
+                shares1 = shares2 = old
+            else:
+                start, end = (step - falling) * h, (step - falling + 1) * h
+
+                def conducting(select, deselect):
+                    turned_on = max(0.0, end - max(start, select)) / h
+                    still_on = max(0.0, min(end, deselect) - start) / h
+                    return old * new + (new - old * new) * turned_on + (old - old * new) * still_on
+                shares1 = conducting(parameters.select1, parameters.deselect1)
+                shares2 = conducting(parameters.select2, parameters.deselect2)
+            if step == modulator.SUBSTEPS - 1:
+                old = new
+
+            bends = [np.sign(y[0]) * np.interp(abs(y[0]), parameters.bend1_x, parameters.bend1_vg),
+                     np.sign(y[2]) * np.interp(abs(y[2]), parameters.bend2_x, parameters.bend2_vg)]
+            w = [inputs[clock * modulator.SUBSTEPS + step], parameters.base1 + units1 @ shares1,
+                 parameters.base2 + parameters.units2 * shares2.sum(), 1.0, *bends]
+            y = transition @ y + drive @ w
+            y[0] = np.clip(y[0], -parameters.swing1, parameters.swing1)
+            y[2] = np.clip(y[2], -parameters.swing2, parameters.swing2)
+    return np.array(codes)
+
+
+def test_loop_matches_stepwise_exponentials():
+    rng = np.random.default_rng(5)
+    ideal = modulator.Parameters.ideal()
+    parameters = dataclasses.replace(
+        ideal, units1=list(np.asarray(ideal.units1) * (1 + 0.01 * rng.standard_normal(modulator.UNITS))),
+        vos1=1e-3, gain1=6e3, ugf1_hz=37e6, gain2=260.0, ugf2_hz=62e6, vos2=5e-3,
+        swing1=0.65, bend1_x=[0.0, 0.3, 0.65], bend1_vg=[0.0, 0.0, 0.002],
+        swing2=0.6, bend2_x=[0.0, 0.2, 0.4, 0.6], bend2_vg=[0.0, 0.0, 0.01, 0.05],
+        select1=24e-9, deselect1=50e-9, select2=0.4e-9, deselect2=0.0)
+    vin = modulator.sine(-1, 20e3, modulator.FULL_SCALE["hi"])
+    codes = modulator.Modulator(parameters, 5, "hi").run(vin, 150)
+    assert np.array_equal(codes, stepwise_codes(parameters, vin, 150))

@@ -1,6 +1,7 @@
 import math
 import re
 
+import numpy as np
 import pytest
 
 from benches import offset
@@ -12,13 +13,31 @@ def balanced_inputs(shift=0.0):
     return {(code, start): offset.ideal_input(code, SPAN) + shift for code, start in offset.positions()}
 
 
-def servo_log(diffs, cms):
-    lines = []
-    for (code, start), diff, cm in zip(offset.positions(), diffs, cms):
-        name = offset.figure_name(code, start)
-        lines.append(f"out_diff_{name} = {diff}")
-        lines.append(f"out_cm_{name} = {cm}")
-    return "\n".join(lines) + "\n"
+def table_text(rows, names=("time", "vd")):
+    return " ".join(names) + "\n" + "".join(" ".join(f"{value:.10e}" for value in row) + "\n" for row in rows)
+
+
+def hold_rows(values, drift=0.0):
+    """Points of a settling input in each hold, the last on the hold's end.
+
+    The input overshoots by 1 mV after each edge, moves by `drift` over the hold's last quarter
+    and stands still over its last microsecond.
+    """
+    rows = []
+    for index, (end, value) in enumerate(zip(offset.hold_ends(len(values)), values)):
+        start = index * offset.HOLD
+        rows += [(start, value + 1e-3), (start + 5e-6, value + drift), (end - offset.HOLD / 4, value + drift),
+                 (end - 1e-6, value), (end, value)]
+    return rows
+
+
+def pwl_points(deck):
+    """Each select source's PWL corners, {unit: (times, levels)}."""
+    sources = {}
+    for unit, words in re.findall(r"(?m)^vsel(\d+) sel\d+_source 0 pwl\((.*)\)$", deck):
+        numbers = [float(word) for word in words.split()]
+        sources[int(unit)] = (numbers[::2], numbers[1::2])
+    return sources
 
 
 # ROTATION
@@ -80,45 +99,114 @@ def test_offset_refuses_a_value_that_is_not_a_number():
         offset.offset_mv(inputs, SPAN)
 
 
-# NGSPICE OUTPUT
-def test_read_inputs_takes_every_position():
-    text = "\n".join(f"{offset.figure_name(c, s)} = {0.001 * s - c}" for c, s in offset.positions())
-    inputs = offset.read_inputs(text)
-    assert inputs[(8, 3)] == pytest.approx(-7.997)
+# HOLDS
+def test_select_levels_follow_the_rotation():
+    levels = offset.select_levels(1.8)
+    assert sorted(levels) == list(range(15))
+    for index, (code, start) in enumerate(offset.positions()):
+        assert {unit for unit in levels if levels[unit][index] == 1.8} == offset.selected_units(code, start)
+        assert {levels[unit][index] for unit in levels} <= {0.0, 1.8}
 
 
-def test_read_figures_refuses_a_missing_name():
-    with pytest.raises(ValueError, match="no value"):
-        offset.read_figures("ron_hi_ohm = 33\n", ["ron_hi_ohm", "ron_lo_ohm"])
+def test_select_holds_each_level_to_the_end_of_its_hold():
+    words = [float(word) for word in offset.select_steps([0.0, 1.8, 1.8]).split()]
+    corners = list(zip(words[::2], words[1::2]))
+    hold, edge = offset.HOLD, offset.EDGE
+    assert corners == [(0.0, 0.0), (pytest.approx(hold - edge), 0.0), (pytest.approx(hold), 1.8),
+                       (pytest.approx(2 * hold - edge), 1.8), (pytest.approx(2 * hold), 1.8)]
 
 
-def test_read_figures_refuses_a_garbled_value():
+def test_every_hold_end_but_the_last_is_a_corner_of_the_select():
+    words = [float(word) for word in offset.select_steps([0.0] * 4).split()]
+    ends = offset.hold_ends(4)
+    corners = [time for time in words[::2] if any(time == pytest.approx(end) for end in ends)]
+    assert corners == pytest.approx(ends[:-1])
+    assert ends[-1] == pytest.approx(4 * offset.HOLD - offset.EDGE)
+
+
+# TABLE OF POINTS
+def test_read_table_takes_every_column_by_name():
+    table = offset.read_table(" time vd out_cm\n 0.0 -7.9e-02 7.6e-01\n 1.0e-06 -7.8e-02 7.5e-01\n")
+    assert table == {"time": [0.0, 1e-6], "vd": [-0.079, -0.078], "out_cm": [0.76, 0.75]}
+
+
+def test_read_table_refuses_an_empty_file():
+    with pytest.raises(ValueError, match="empty"):
+        offset.read_table("")
+    with pytest.raises(ValueError, match="empty"):
+        offset.read_table(" time vd\n")
+
+
+def test_read_table_refuses_a_short_row():
+    with pytest.raises(ValueError, match="wide"):
+        offset.read_table(" time vd\n 0.0 1.0\n 1.0\n")
+
+
+def test_read_table_refuses_a_garbled_or_infinite_value():
     with pytest.raises(ValueError, match="not a number"):
-        offset.read_figures("ron_hi_ohm = 3x3\n", ["ron_hi_ohm"])
+        offset.read_table(" time vd\n 0.0 3x3\n")
+    with pytest.raises(ValueError, match="not finite"):
+        offset.read_table(" time vd\n 0.0 nan\n")
 
 
-def test_read_figures_refuses_an_empty_log():
-    with pytest.raises(ValueError):
-        offset.read_inputs("")
+# SETTLED VALUES
+def test_settled_values_read_each_hold_at_its_end():
+    table = offset.read_table(table_text(hold_rows([-0.08, -0.0801, 0.08])))
+    values, moves = offset.settled_values(table, ["vd"], offset.hold_ends(3))
+    assert values["vd"] == pytest.approx([-0.08, -0.0801, 0.08], abs=1e-12)
+    assert moves["vd"] == pytest.approx(0.0, abs=1e-12)
 
 
-# SERVO CHECK
+def test_settled_values_take_the_change_over_the_last_quarter_of_a_hold():
+    table = offset.read_table(table_text(hold_rows([-0.08, 0.08], drift=2e-9)))
+    _, moves = offset.settled_values(table, ["vd"], offset.hold_ends(2))
+    assert moves["vd"] == pytest.approx(2e-9, rel=1e-6)
+
+
+def test_settled_values_refuse_a_missing_hold_end():
+    rows = hold_rows([-0.08, 0.08])
+    rows[-1] = (rows[-1][0] - 10 * offset.EDGE, rows[-1][1])
+    with pytest.raises(ValueError, match="no time point"):
+        offset.settled_values(offset.read_table(table_text(rows)), ["vd"], offset.hold_ends(2))
+
+
+def test_settled_values_refuse_times_that_do_not_rise():
+    rows = hold_rows([-0.08, 0.08])
+    rows[2], rows[3] = rows[3], rows[2]
+    with pytest.raises(ValueError, match="do not rise"):
+        offset.settled_values(offset.read_table(table_text(rows)), ["vd"], offset.hold_ends(2))
+
+
+def test_settled_values_refuse_a_missing_column():
+    with pytest.raises(ValueError, match="no column out_cm"):
+        offset.settled_values(offset.read_table(table_text(hold_rows([0.08]))), ["vd", "out_cm"], offset.hold_ends(1))
+    with pytest.raises(ValueError, match="no time column"):
+        offset.settled_values({"vd": [0.08]}, ["vd"], offset.hold_ends(1))
+
+
+# CHECKS
+def test_settle_check_refuses_a_hold_that_still_moves():
+    offset.check_settled({"vd": 0.5 * offset.MAX_SETTLE})
+    with pytest.raises(offset.BenchError, match="still moved"):
+        offset.check_settled({"vd": 2 * offset.MAX_SETTLE})
+
+
 def test_servo_check_takes_the_worst_residue_in_either_order():
     count = len(offset.positions())
     diffs = [0.0] * count
     diffs[0], diffs[-1] = 2e-3, 1e-5
     with pytest.raises(offset.BenchError):
-        offset.check_servo(servo_log(diffs, [0.7] * count))
+        offset.check_servo(diffs, [0.7] * count)
     diffs[0], diffs[-1] = 1e-5, -2e-3
     with pytest.raises(offset.BenchError):
-        offset.check_servo(servo_log(diffs, [0.7] * count))
+        offset.check_servo(diffs, [0.7] * count)
 
 
 def test_servo_check_passes_a_settled_run():
     count = len(offset.positions())
     diffs = [1e-5] * count
     diffs[5] = -4e-4
-    worst, common_mode = offset.check_servo(servo_log(diffs, [0.7] * count))
+    worst, common_mode = offset.check_servo(diffs, [0.7] * count)
     assert worst == pytest.approx(4e-4)
     assert common_mode == pytest.approx(0.7)
 
@@ -128,7 +216,7 @@ def test_servo_check_refuses_a_common_mode_outside_the_window():
     cms = [0.7] * count
     cms[12] = 0.95
     with pytest.raises(offset.BenchError, match="common mode"):
-        offset.check_servo(servo_log([0.0] * count, cms))
+        offset.check_servo([0.0] * count, cms)
 
 
 # DECK
@@ -136,20 +224,26 @@ def bench_deck():
     return offset.deck("header.spice", "cells.spice", 1.8, 1.3, 0.1, 0.7)
 
 
-def test_deck_solves_every_position_once_with_its_own_units():
-    blocks = bench_deck().split("\nop\n")
-    assert len(blocks) == len(offset.positions()) + 1
-    for before, after, (code, start) in zip(blocks, blocks[1:], offset.positions()):
-        levels = {int(unit): float(level) for unit, level in re.findall(r"alter vsel(\d+) dc = (\S+)", before)}
-        assert sorted(levels) == list(range(15))
-        assert {unit for unit, level in levels.items() if level == 1.8} == offset.selected_units(code, start)
-        assert {level for level in levels.values()} <= {0.0, 1.8}
-        assert after.startswith(f"let {offset.figure_name(code, start)} = v(vinp) - v(vinn)")
+def test_deck_holds_every_position_with_its_own_units():
+    sources = pwl_points(bench_deck())
+    assert sorted(sources) == list(range(15))
+    for (code, start), end in zip(offset.positions(), offset.hold_ends()):
+        levels = {unit: float(np.interp(end, times, points)) for unit, (times, points) in sources.items()}
+        high = offset.selected_units(code, start)
+        assert [levels[unit] for unit in sorted(high)] == pytest.approx([1.8] * len(high), abs=1e-6)
+        assert max(levels[unit] for unit in levels if unit not in high) == pytest.approx(0.0, abs=1e-6)
 
 
-def test_deck_reads_the_switch_banks_once_after_the_first_position():
-    blocks = bench_deck().split("\nop\n")
-    assert [index for index, block in enumerate(blocks) if "print ron_hi_ohm ron_lo_ohm idd_ua" in block] == [1]
+def test_deck_runs_to_the_end_of_the_last_hold_in_quarter_hold_steps():
+    runs = re.findall(r"(?m)^tran (\S+) (\S+) 0 (\S+)$", bench_deck())
+    assert len(runs) == 1
+    assert float(runs[0][1]) == pytest.approx(offset.hold_ends()[-1])
+    assert float(runs[0][2]) <= offset.HOLD / 4
+
+
+def test_deck_writes_every_column_that_the_bench_reads():
+    written = re.findall(r"(?m)^wrdata (\S+) (.*)$", bench_deck())
+    assert written == [(offset.POINTS, "vd ota_vd out_diff out_cm ron_hi ron_lo")]
 
 
 # NGSPICE LOG
@@ -161,4 +255,6 @@ def test_a_point_reached_by_true_gmin_stepping_is_converged():
 
 def test_an_abandoned_point_is_a_failure():
     assert "aborted" in offset.failed_line("Warning: source stepping failed\nop simulation(s) aborted\n")
-    assert offset.failed_line("Error: no such vector vd_c7_s0\n").startswith("Error")
+    assert offset.failed_line("Error: no such vector vd\n").startswith("Error")
+    log = "doAnalyses: TRAN:  Timestep too small\ntran simulation(s) aborted\n"
+    assert "Timestep too small" in offset.failed_line(log)

@@ -72,7 +72,7 @@ def measure(role, process, passives, code, cells):
     path = folder / "header.spice"
     path.write_text(header(process, passives))
     resistor, capacitors = dc.passives(path, cells, dc.TRIM_VDD, VCM, "passives")
-    phases, seconds = dc.trim_run(path, cells, VREFP, VREFN, VCM, code)
+    phases, seconds, _ = dc.trim_run(path, cells, VREFP, VREFN, VCM, code)
     row = {"role": role, "process": process, "passives": passives, "code": code, "r_ohm": resistor,
            "c_farad": capacitors[code], "loop_factor": trim.loop_factor(resistor, capacitors[code]),
            **dict(zip(trim.PHASES, phases))}

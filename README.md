@@ -129,7 +129,7 @@ make typ
 | `make typ` | Trim procedure, then the whole modulator on transistors at tt with the DWA co-simulated, for DC inputs of -0.6 and +0.3 of full scale in both ranges. Prints the trim code, the mean code, the code error, the loop factor, x1's and x2's peaks and the power. |
 | `make corners RANGE=lo` | The same at every corner for one range (`RANGE=hi` or `lo`). |
 | `make transfer` | The whole modulator at DC inputs from -0.9 to +0.9 of full scale in steps of 0.1, both ranges, at `TRANSFER_CORNERS` (default tt, ss_hot, ff_hot). |
-| `make sine N=8192 CORNER=ss_cold` | A -3 dBFS tone at 5.4375 kHz (`AMP=` in dBFS, `RANGE=lo`), printing SNDR, HD2 and HD3 and writing the spectrum as a PNG. N=2048 is a quick look. |
+| `make sine N=8192 CORNER=ss_cold` | A -3 dBFS tone at 5.4375 kHz (`AMP=` in dBFS, `RANGE=lo`), printing SNDR, HD2 and HD3 and writing the spectrum as a PNG. N=2048 is a quick look. `RELTOL=` and `MAX_STEP=` set the simulator's tolerance (default 1e-4 and 25 ns, tighter than the dc bench's 1e-3 and 50 ns, which moved the SNDR by 1.5 dB). |
 | `make mc` | The fixed-seed mismatch benches: offset (30 samples), the 15 DAC1 unit currents and the input banks' mismatch, at every corner. |
 | `make trim-map` | Characterises the trim procedure's phase map on the transistor modulator and rewrites `model/trim_map.csv`. |
 | `make layout` | Draws the integ1 core and runs `signoff run signoff/integ1.toml`: DRC, LVS, extraction and the ota1 bench on the extracted core at all seven corners. |
@@ -139,6 +139,7 @@ make typ
 | `make dwa` | The DWA's self-checking RTL bench against the model's DWA (8192 cycles) and its Icarus reset test. |
 | `make flow` | The DWA through the stock OpenROAD flow on sky130_fd_sc_hd, printing the worst setup and hold slack and the route and antenna violations. |
 | `make datasheet RUN="CI of 1a2b3c4"` | Writes `doc/datasheet.md`, its plots and the results table above from the sign-off run in `SIGNOFF` (default `build/signoff`), which `RUN` names. The model's plots rerun the model from the run's parameter files. |
+| `make ci-budget RUN="CI of 1a2b3c4"` | Writes the table of seconds per bench and corner of the sign-off run in `SIGNOFF` into `doc/ci_budget.rst`. |
 | `make power` | Mean supply current of each block at tt over a few clocks, written to `doc/power.csv`. |
 | `make dac-ramp` | The DAC1 and DAC2 units with vrefp up while vdd ramps in 1 us and in 1 ms, selects low or following vdd, at `DAC_RAMP_CORNERS` (default all seven), printing the peak and settled vrefp current and any current into vdd. |
 
@@ -198,8 +199,9 @@ delay adds to the loop's, and that budget sets the setup slack.
 | `layout/` | `integ1.tcl`, the Magic script of the drawn core |
 | `rtl/` | `dwa.sv`, its d_cosim wrapper `dwa_cosim.sv`, and the RTL benches under `tb/` |
 | `flow/` | The stock OpenROAD flow script of the DWA, its settings and constraints |
-| `benches/` | ngspice decks (ota1, ota2, startup, quantizer, match) and command benches (dc, offset, transfer, sine, model, dwa_tb, dwa_reset) |
+| `benches/` | ngspice decks (ota1, ota2, startup, quantizer, match, dac_ramp) and command benches (dc, offset, transfer, sine, model, power, dwa_tb, dwa_reset) with their measurements |
 | `model/` | Error-and-noise model, ideal loop, trim procedure and its map, DWA reference in Python |
+| `tools/` | Tools that run benches or read their runs: the trim map's characterisation, the datasheet generator and the CI time table |
 | `signoff/` | `murdel.toml`, `integ1.toml`, the locked limits and `pending` |
 | `tests/` | pytest suite and the planted fault patches |
-| `doc/` | Design review, failures, offset table, crossing runs, DC transfer, tone runs, the model, layout picture |
+| `doc/` | Design review, failures, offset table, crossing runs, DC transfer, tone runs, the model, the CI time budget, layout picture |
