@@ -9,7 +9,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import ngspice, sources  # noqa: E402
+from benches import measure, ngspice, sources  # noqa: E402
 
 UNITS = 15
 CODES = (7, 8)
@@ -98,24 +98,6 @@ def select_steps(levels):
     for index in range(1, len(levels)):
         points += [(index * HOLD - EDGE, levels[index - 1]), (index * HOLD, levels[index])]
     return " ".join(f"{time:.12g} {level:g}" for time, level in points)
-
-
-# TABLE OF POINTS
-def read_table(text):
-    """Columns of a wrdata file written with one scale and a header line, as {name: [values]}."""
-    lines = [line.split() for line in text.splitlines() if line.strip()]
-    if len(lines) < 2:
-        raise ValueError("the table of points is empty")
-    names, rows = lines[0], lines[1:]
-    if any(len(row) != len(names) for row in rows):
-        raise ValueError(f"the table of points has rows that are not {len(names)} wide")
-    try:
-        columns = {name: [float(row[index]) for row in rows] for index, name in enumerate(names)}
-    except ValueError as error:
-        raise ValueError(f"the table of points holds a word that is not a number ({error})") from None
-    if not all(math.isfinite(value) for values in columns.values() for value in values):
-        raise ValueError("the table of points holds a value that is not finite")
-    return columns
 
 
 def settled_values(table, names, ends=None):
@@ -277,7 +259,7 @@ def main():
     _, seconds = simulate(deck(env["header"], env["netlist"], env["vdd"], env["vrefp"], env["vrefn"], env["vcm"]))
 
     names = ["vd", "ota_vd", "out_diff", "out_cm", "ron_hi", "ron_lo"]
-    values, moves = settled_values(read_table(points.read_text()), names)
+    values, moves = settled_values(measure.read_wrdata(points, names), names)
     check_settled(moves)
     worst_diff, out_cm = check_servo(values["out_diff"], values["out_cm"])
     inputs = dict(zip(positions(), values["vd"]))

@@ -78,7 +78,8 @@ def test_read_wrdata(tmp_path):
 
 
 @pytest.mark.parametrize("text", ["", " time v(a)\n", " time v(a)\n 0 1\n 1 x\n", " time v(a)\n 0 1\n 1\n",
-                                  " time v(b)\n 0 1\n 1 2\n", " time v(a)\n 1 1\n 0 2\n"])
+                                  " time v(b)\n 0 1\n 1 2\n", " time v(a)\n 1 1\n 0 2\n",
+                                  " time v(a)\n 0 1\n 1 nan\n"])
 def test_read_wrdata_refuses_garbled(tmp_path, text):
     path = tmp_path / "run.txt"
     path.write_text(text)

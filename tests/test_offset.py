@@ -13,8 +13,9 @@ def balanced_inputs(shift=0.0):
     return {(code, start): offset.ideal_input(code, SPAN) + shift for code, start in offset.positions()}
 
 
-def table_text(rows, names=("time", "vd")):
-    return " ".join(names) + "\n" + "".join(" ".join(f"{value:.10e}" for value in row) + "\n" for row in rows)
+def table(rows, names=("time", "vd")):
+    """Columns of rows by name, as measure.read_wrdata gives them."""
+    return {name: np.array(column) for name, column in zip(names, zip(*rows))}
 
 
 def hold_rows(values, drift=0.0):
@@ -124,42 +125,17 @@ def test_every_hold_end_but_the_last_is_a_corner_of_the_select():
     assert ends[-1] == pytest.approx(4 * offset.HOLD - offset.EDGE)
 
 
-# TABLE OF POINTS
-def test_read_table_takes_every_column_by_name():
-    table = offset.read_table(" time vd out_cm\n 0.0 -7.9e-02 7.6e-01\n 1.0e-06 -7.8e-02 7.5e-01\n")
-    assert table == {"time": [0.0, 1e-6], "vd": [-0.079, -0.078], "out_cm": [0.76, 0.75]}
-
-
-def test_read_table_refuses_an_empty_file():
-    with pytest.raises(ValueError, match="empty"):
-        offset.read_table("")
-    with pytest.raises(ValueError, match="empty"):
-        offset.read_table(" time vd\n")
-
-
-def test_read_table_refuses_a_short_row():
-    with pytest.raises(ValueError, match="wide"):
-        offset.read_table(" time vd\n 0.0 1.0\n 1.0\n")
-
-
-def test_read_table_refuses_a_garbled_or_infinite_value():
-    with pytest.raises(ValueError, match="not a number"):
-        offset.read_table(" time vd\n 0.0 3x3\n")
-    with pytest.raises(ValueError, match="not finite"):
-        offset.read_table(" time vd\n 0.0 nan\n")
-
-
 # SETTLED VALUES
 def test_settled_values_read_each_hold_at_its_end():
-    table = offset.read_table(table_text(hold_rows([-0.08, -0.0801, 0.08])))
-    values, moves = offset.settled_values(table, ["vd"], offset.hold_ends(3))
+    columns = table(hold_rows([-0.08, -0.0801, 0.08]))
+    values, moves = offset.settled_values(columns, ["vd"], offset.hold_ends(3))
     assert values["vd"] == pytest.approx([-0.08, -0.0801, 0.08], abs=1e-12)
     assert moves["vd"] == pytest.approx(0.0, abs=1e-12)
 
 
 def test_settled_values_take_the_change_over_the_last_quarter_of_a_hold():
-    table = offset.read_table(table_text(hold_rows([-0.08, 0.08], drift=2e-9)))
-    _, moves = offset.settled_values(table, ["vd"], offset.hold_ends(2))
+    columns = table(hold_rows([-0.08, 0.08], drift=2e-9))
+    _, moves = offset.settled_values(columns, ["vd"], offset.hold_ends(2))
     assert moves["vd"] == pytest.approx(2e-9, rel=1e-6)
 
 
@@ -167,19 +143,19 @@ def test_settled_values_refuse_a_missing_hold_end():
     rows = hold_rows([-0.08, 0.08])
     rows[-1] = (rows[-1][0] - 10 * offset.EDGE, rows[-1][1])
     with pytest.raises(ValueError, match="no time point"):
-        offset.settled_values(offset.read_table(table_text(rows)), ["vd"], offset.hold_ends(2))
+        offset.settled_values(table(rows), ["vd"], offset.hold_ends(2))
 
 
 def test_settled_values_refuse_times_that_do_not_rise():
     rows = hold_rows([-0.08, 0.08])
     rows[2], rows[3] = rows[3], rows[2]
     with pytest.raises(ValueError, match="do not rise"):
-        offset.settled_values(offset.read_table(table_text(rows)), ["vd"], offset.hold_ends(2))
+        offset.settled_values(table(rows), ["vd"], offset.hold_ends(2))
 
 
 def test_settled_values_refuse_a_missing_column():
     with pytest.raises(ValueError, match="no column out_cm"):
-        offset.settled_values(offset.read_table(table_text(hold_rows([0.08]))), ["vd", "out_cm"], offset.hold_ends(1))
+        offset.settled_values(table(hold_rows([0.08])), ["vd", "out_cm"], offset.hold_ends(1))
     with pytest.raises(ValueError, match="no time column"):
         offset.settled_values({"vd": [0.08]}, ["vd"], offset.hold_ends(1))
 
