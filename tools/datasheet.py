@@ -39,7 +39,7 @@ DPI = 100
 
 # murdel's ports: pin, direction, function
 PINS = [
-    ("vinp, vinn", "input", "Differential analog input about vcm, 2.4 Vpp (hi range) or 1.2 Vpp (lo range)"),
+    ("vinp, vinn", "input", "Differential analog input about vcm, 2.4 Vpp (hi range) or 1.2 Vpp (lo range). {rin}"),
     ("clk", "input", "Sampling clock, 1.536 MHz. The comparators decide on the rising edge"),
     ("range_lo", "input", "High selects the 1.2 Vpp range, low the 2.4 Vpp range"),
     ("rc_trim[3:0]", "input", "Trim code of both integrating capacitors, about 4.4 % a step, from the trim procedure"),
@@ -63,6 +63,36 @@ DWA_PINS = [
 
 class DatasheetError(RuntimeError):
     pass
+
+
+def ohms(value):
+    return f"{value / 1e3:g} kohm" if value >= 1e3 else f"{value:g} ohm"
+
+
+def pins():
+    from model import loop
+
+    rin_hi = loop.Loop().rin
+    rin_lo = rin_hi / 2     # the lo range puts two unit segments in parallel
+    rin = (f"Each pin drives its input bank into ota1's virtual ground, Rin = {ohms(rin_hi)} per side in the "
+           f"hi range and {ohms(rin_lo)} in the lo range at typical resistors, so a source resistance Rs at "
+           "each pin lowers the gain by about Rs/Rin")
+    return [(names, direction, function.format(rin=rin)) for names, direction, function in PINS]
+
+
+def source_text():
+    from benches import characterise, cosim, dc, offset
+
+    if offset.R_REFERENCE != characterise.R_REFERENCE:
+        raise DatasheetError("the offset bench and the characterisation hold the references behind "
+                             f"{ohms(offset.R_REFERENCE)} and {ohms(characterise.R_REFERENCE)}; say both")
+    return (f"The dc bench drives the pins through {ohms(dc.R_SUPPLY)} at vdd, {ohms(dc.R_REFERENCE)} at vrefp and "
+            f"at vrefn, {ohms(dc.R_VCM)} at vcm, {ohms(dc.R_INPUT)} at vinp and at vinn, {ohms(dc.R_CLOCK)} at clk "
+            f"and {ohms(dc.R_STATIC)} at range_lo and each rc_trim pin. Its clock and input edges take "
+            f"{dc.EDGE * 1e12:g} ps, and the selects come from the DWA logic with {cosim.EDGE * 1e12:g} ps edges. "
+            f"The trim procedure's runs take {dc.TRIM_EDGE * 1e9:g} ns edges, as its map was made with them. "
+            f"The offset bench and the model's block characterisation hold vrefp and vrefn behind "
+            f"{ohms(offset.R_REFERENCE)}.")
 
 
 @dataclasses.dataclass
@@ -558,7 +588,7 @@ def check_pins(path=TOP):
         raise DatasheetError(f"{shown(path)} has no .subckt murdel")
     ports = match.group(1).split()
     listed = []
-    for names, _, _ in PINS:
+    for names, _, _ in pins():
         for name in names.split(", "):
             bus = re.fullmatch(r"(\w+)\[(\d+):(\d+)\]", name)
             listed += [f"{bus.group(1)}{bit}" for bit in range(int(bus.group(2)), int(bus.group(3)) - 1, -1)] \
@@ -644,7 +674,7 @@ def build(signoff, run, command, models=None, model_run=""):
         "",
         "## Pins",
         "",
-        table(["Pin", "Direction", "Function"], PINS),
+        table(["Pin", "Direction", "Function"], pins()),
         "",
         "The DWA logic (`rtl/dwa.sv`) sits between the quantizer and the DACs:",
         "",
@@ -659,8 +689,11 @@ def build(signoff, run, command, models=None, model_run=""):
     out += [
         f"The supply is {min(vdds):g} to {max(vdds):g} V (1.8 V typical) and the temperature {min(temps):g} to "
         f"{max(temps):g} C. The references vrefp = {params['vrefp']:g} V, vrefn = {params['vrefn']:g} V and "
-        f"vcm = {params['vcm']:g} V come from the bench through real source impedances and stay fixed while the",
-        "supply moves. The clock is 1.536 MHz. Offsets are untrimmed. Every row is judged at these corners:",
+        f"vcm = {params['vcm']:g} V stay fixed while the supply moves. The clock is 1.536 MHz. Offsets are untrimmed.",
+        "",
+        source_text(),
+        "",
+        "Every row is judged at these corners:",
         "",
         table(["Corner", "Devices", "Supply", "Temperature", "Passives"],
               [[name, corner["process"], f"{corner['vdd']:g} V", f"{corner['temp']:g} C",

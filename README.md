@@ -74,7 +74,10 @@ model's DAC edge run found that each DAC unit lagged a deselect by 79 to 194 ps 
 select, which cost about 6 dB under DWA, and the DAC drivers are now resized so that the
 difference is -51 to +54 ps (Failures, the note on the DAC units' deselect edge). The
 tone runs of the table below were made before that change; with it they give 84.54 dB at tt
-and 83.21 dB at ss_cold (Tone runs on transistors).
+and 83.21 dB at ss_cold (Tone runs on transistors). All four runs used reltol 1e-3 and a 50 ns
+step, which understates the distortion. The one run at reltol 1e-4 and a 25 ns step (2048
+clocks at tt) gave 77.72 dB, under 78 dB, so the transistors are not shown to meet the SNDR
+rows.
 
 Other figures of the CI run of commit 88daef6 (3950 s), which no row reads:
 
@@ -94,7 +97,7 @@ Measured outside CI, each in its note in `doc/`:
 
 | Figure | Result | Run |
 |---|---|---|
-| SNDR at -3 dBFS, hi range, 8192 clocks | 81.95 dB at tt (code 6), 78.14 dB at ss_cold (code 0) | `make sine N=8192 SCHEMATIC=1`, final ota1 (Tone runs on transistors) |
+| SNDR at -3 dBFS, hi range, 8192 clocks | 81.95 dB at tt (code 6), 78.14 dB at ss_cold (code 0), at reltol 1e-3 and a 50 ns step, which understates the distortion | `make sine N=8192 SCHEMATIC=1`, final ota1 (Tone runs on transistors) |
 | DC transfer, -0.9 to +0.9 of full scale, both ranges | worst 0.42 % (ff_hot, lo range) | `make transfer SCHEMATIC=1` at tt, ss_hot, ff_hot, ss_fast_rc, previous ota1 (DC transfer) |
 | SNDR at -3 dBFS, hi range, 2048 clocks at tt, reltol 1e-3 and 50 ns against 1e-4 and 25 ns | 79.24 dB against 77.72 dB, so tone runs take the tighter setting | `make sine N=2048 SCHEMATIC=1` with each setting (Tone runs on transistors, the simulator's own floor) |
 | offset_hi on the schematic, 30 samples | 3.4 to 3.7 mV | `make mc SCHEMATIC=1` (Input offset of ota1) |

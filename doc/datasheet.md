@@ -21,7 +21,7 @@ Every figure below comes from the sign-off run **CI of 64bfdb3** (`signoff run` 
 
 | Pin | Direction | Function |
 |---|---|---|
-| vinp, vinn | input | Differential analog input about vcm, 2.4 Vpp (hi range) or 1.2 Vpp (lo range) |
+| vinp, vinn | input | Differential analog input about vcm, 2.4 Vpp (hi range) or 1.2 Vpp (lo range). Each pin drives its input bank into ota1's virtual ground, Rin = 40 kohm per side in the hi range and 20 kohm in the lo range at typical resistors, so a source resistance Rs at each pin lowers the gain by about Rs/Rin |
 | clk | input | Sampling clock, 1.536 MHz. The comparators decide on the rising edge |
 | range_lo | input | High selects the 1.2 Vpp range, low the 2.4 Vpp range |
 | rc_trim[3:0] | input | Trim code of both integrating capacitors, about 4.4 % a step, from the trim procedure |
@@ -46,8 +46,11 @@ The DWA logic (`rtl/dwa.sv`) sits between the quantizer and the DACs:
 
 ## Operating conditions
 
-The supply is 1.62 to 1.98 V (1.8 V typical) and the temperature -40 to 105 C. The references vrefp = 1.3 V, vrefn = 0.1 V and vcm = 0.7 V come from the bench through real source impedances and stay fixed while the
-supply moves. The clock is 1.536 MHz. Offsets are untrimmed. Every row is judged at these corners:
+The supply is 1.62 to 1.98 V (1.8 V typical) and the temperature -40 to 105 C. The references vrefp = 1.3 V, vrefn = 0.1 V and vcm = 0.7 V stay fixed while the supply moves. The clock is 1.536 MHz. Offsets are untrimmed.
+
+The dc bench drives the pins through 1 ohm at vdd, 20 ohm at vrefp and at vrefn, 100 ohm at vcm, 50 ohm at vinp and at vinn, 50 ohm at clk and 1 kohm at range_lo and each rc_trim pin. Its clock and input edges take 200 ps, and the selects come from the DWA logic with 150 ps edges. The trim procedure's runs take 1 ns edges, as its map was made with them. The offset bench and the model's block characterisation hold vrefp and vrefn behind 10 ohm.
+
+Every row is judged at these corners:
 
 | Corner | Devices | Supply | Temperature | Passives |
 |---|---|---|---|---|
