@@ -588,7 +588,7 @@ def check_pins(path=TOP):
         raise DatasheetError(f"{shown(path)} has no .subckt murdel")
     ports = match.group(1).split()
     listed = []
-    for names, _, _ in pins():
+    for names, _, _ in PINS:
         for name in names.split(", "):
             bus = re.fullmatch(r"(\w+)\[(\d+):(\d+)\]", name)
             listed += [f"{bus.group(1)}{bit}" for bit in range(int(bus.group(2)), int(bus.group(3)) - 1, -1)] \
